@@ -1,0 +1,253 @@
+#!/usr/bin/env python3
+"""Coherent read-out of the mixer output: sample `out` at the read instants, take DFT bins."""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+READS_PER_RECORD = 8
+LO_CYCLES_PER_READ = 32
+IF_BIN = 1
+BLOCKER_BIN = 2
+
+
+class ReadoutError(Exception):
+    pass
+
+
+# Waveform files
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.exists(path):
+        raise ReadoutError(f"{path}: no such file (did the transient run?)")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise ReadoutError(f"{path}:{number}: not a number in {line.strip()!r}")
+            if len(values) != len(header):
+                raise ReadoutError(f"{path}:{number}: {len(values)} columns, header has {len(header)}")
+            rows.append(values)
+    if not header or header[0] != "time":
+        raise ReadoutError(f"{path}: first column must be time (wr_vecnames, wr_singlescale)")
+    if len(rows) < 2:
+        raise ReadoutError(f"{path}: fewer than two time points")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise ReadoutError(f"{path}: time is not monotonic")
+    return {name: data[:, index] for index, name in enumerate(header)}
+
+
+def column(wave, name, path="waveform"):
+    for key in (name, f"v({name})", name.lower()):
+        if key in wave:
+            return wave[key]
+    raise ReadoutError(f"{path}: no column {name!r} (have {', '.join(wave)})")
+
+
+# Edges and samples
+
+def crossings(time, value, level, rising=True):
+    """Times where value crosses level in one direction, linearly interpolated."""
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def read_instants(time, slot0, slot4, level):
+    """Read times: the rising edges of the slot-0 and slot-4 integrate lines, in order."""
+    edges = np.sort(np.concatenate([crossings(time, slot0, level), crossings(time, slot4, level)]))
+    if len(edges) < READS_PER_RECORD + 1:
+        raise ReadoutError(f"only {len(edges)} read instants, need {READS_PER_RECORD + 1}")
+    return edges
+
+
+def lo_frequency(instants):
+    spacing = np.diff(instants[-READS_PER_RECORD - 1:])
+    if np.ptp(spacing) > 0.01 * np.mean(spacing):
+        raise ReadoutError("read instants are not evenly spaced; rotation is broken")
+    return LO_CYCLES_PER_READ / np.mean(spacing)
+
+
+def record(time, out, instants):
+    """The last full record of output samples, one per read instant."""
+    return np.interp(instants[-READS_PER_RECORD:], time, out)
+
+
+def bin_amplitude(samples, k):
+    """Peak amplitude of DFT bin k of a real record."""
+    n = len(samples)
+    phase = np.exp(-2j * np.pi * k * np.arange(n) / n)
+    scale = 1.0 if k in (0, n // 2) else 2.0
+    return scale * abs(np.sum(samples * phase)) / n
+
+
+def tone_amplitude(time, value, frequency, start, stop):
+    """Least-squares amplitude of a sine of known frequency over [start, stop]."""
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 16:
+        raise ReadoutError("too few points to fit the source tone")
+    t = time[keep]
+    basis = np.column_stack([np.sin(2 * np.pi * frequency * t), np.cos(2 * np.pi * frequency * t), np.ones_like(t)])
+    solution, *_ = np.linalg.lstsq(basis, value[keep], rcond=None)
+    return math.hypot(solution[0], solution[1])
+
+
+def db(ratio):
+    if ratio <= 0:
+        raise ReadoutError("zero amplitude, no gain in dB")
+    return 20 * math.log10(ratio)
+
+
+# Gain of one run
+
+def run_gain(path, tone_offset, k=IF_BIN):
+    """Gain (dB) from the available voltage of one tone to bin k of out.
+
+    The emf node holds the open-circuit voltage of every tone; across the
+    matched 50 ohm termination the available voltage is half of it. Tones on
+    the LO/256 grid are orthogonal over the record, so a fit at one frequency
+    ignores the others.
+    """
+    wave = read_wrdata(path)
+    time = wave["time"]
+    level = 0.5 * np.max(column(wave, "ia0", path))
+    instants = read_instants(time, column(wave, "ia0", path), column(wave, "ib0", path), level)
+    flo = lo_frequency(instants)
+    samples = record(time, column(wave, "out", path), instants)
+    out = bin_amplitude(samples, k)
+    start, stop = instants[-READS_PER_RECORD - 1], instants[-1]
+    available = 0.5 * tone_amplitude(time, column(wave, "emf", path), flo * (1 + tone_offset), start, stop)
+    return db(out / available), flo
+
+
+# Timing figures
+
+def lo_gap(time, lo, lob, level):
+    """Smallest non-overlap gap (s) at `level`; negative when lo and lob overlap."""
+    lo_fall, lo_rise = crossings(time, lo, level, False), crossings(time, lo, level, True)
+    lob_fall, lob_rise = crossings(time, lob, level, False), crossings(time, lob, level, True)
+    gaps = []
+    for fall, rises in ((lo_fall, lob_rise), (lob_fall, lo_rise)):
+        for edge in fall:
+            later = rises[rises > edge - 0.25 * _period(lo_rise)]
+            if len(later):
+                gaps.append(later[0] - edge)
+    if not gaps:
+        raise ReadoutError("no lo/lob transitions found")
+    return min(gaps)
+
+
+def _period(rises):
+    if len(rises) < 2:
+        raise ReadoutError("fewer than two lo edges")
+    return float(np.median(np.diff(rises)))
+
+
+def sint_edge_span(time, lo, lines, level):
+    """Earliest and latest S_int gate edge, as a fraction of the LO cycle after lo rises."""
+    lo_rise = crossings(time, lo, level, True)
+    period = _period(lo_rise)
+    positions = []
+    for line in lines:
+        for edge in np.concatenate([crossings(time, line, level, True), crossings(time, line, level, False)]):
+            before = lo_rise[lo_rise <= edge]
+            if len(before):
+                positions.append((edge - before[-1]) / period)
+    if not positions:
+        raise ReadoutError("no S_int gate edges found")
+    return min(positions), max(positions)
+
+
+# Benches
+
+def tones(directory):
+    small, flo = run_gain(os.path.join(directory, "tones_small.txt"), 1 / 256)
+    large, _ = run_gain(os.path.join(directory, "tones_large.txt"), 1 / 256)
+    blocked, _ = run_gain(os.path.join(directory, "tones_blocked.txt"), 1 / 256)
+    figures = {
+        "gain_db": small,
+        "drop_large_db": small - large,
+        "drop_blocked_db": small - blocked,
+        "flo_mhz": flo / 1e6,
+    }
+    wave = read_wrdata(os.path.join(directory, "tones_small.txt"))
+    time, lo, lob = wave["time"], column(wave, "lo"), column(wave, "lob")
+    vdd = np.max(lo)
+    figures["lo_gap_ps"] = lo_gap(time, lo, lob, 0.8) * 1e12
+    lines = [column(wave, name) for name in ("sa0", "sa1", "sa2", "sa3", "sb0", "sb1", "sb2", "sb3")]
+    early, late = sint_edge_span(time, lo, lines, 0.5 * vdd)
+    figures["sint_edge_early"] = early
+    figures["sint_edge_late"] = late
+    return figures
+
+
+def alias(directory):
+    wanted, _ = run_gain(os.path.join(directory, "alias_wanted.txt"), 1 / 256)
+    aliased, _ = run_gain(os.path.join(directory, "alias_tone.txt"), 1 / 8 + 1 / 256)
+    return {"gain_wanted_db": wanted, "gain_alias_db": aliased, "rejection_db": wanted - aliased}
+
+
+def linearity(directory):
+    """IIP3 from two tones on bins 2 and 3, whose third-order product lands on bin 1.
+
+    The small run gives the gains of bins 1 and 2, so the product and the
+    fundamental are both referred to the input.
+    """
+    path_small = os.path.join(directory, "linearity_small.txt")
+    path_large = os.path.join(directory, "linearity_large.txt")
+    gain_im, _ = run_gain(path_small, 1 / 256, k=1)
+    gain_fund, _ = run_gain(path_small, 2 / 256, k=2)
+    wave = read_wrdata(path_large)
+    time = wave["time"]
+    level = 0.5 * np.max(column(wave, "ia0", path_large))
+    instants = read_instants(time, column(wave, "ia0", path_large), column(wave, "ib0", path_large), level)
+    flo = lo_frequency(instants)
+    samples = record(time, column(wave, "out", path_large), instants)
+    start, stop = instants[-READS_PER_RECORD - 1], instants[-1]
+    available = 0.5 * tone_amplitude(time, column(wave, "emf", path_large), flo * (1 + 2 / 256), start, stop)
+    pin_dbm = 10 * math.log10(available ** 2 / 100) + 30
+    fund_in = db(bin_amplitude(samples, 2)) - gain_fund
+    im3_in = db(bin_amplitude(samples, 1)) - gain_im
+    return {"pin_dbm": pin_dbm, "im3_below_dbc": fund_in - im3_in,
+            "iip3_dbm": pin_dbm + (fund_in - im3_in) / 2}
+
+
+BENCHES = {"tones": tones, "alias": alias, "linearity": linearity}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    try:
+        figures = BENCHES[args.bench](args.dir)
+    except ReadoutError as error:
+        print(f"coherent_fft: {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"coherent_fft: {args.bench}: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
