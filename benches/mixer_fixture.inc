@@ -27,9 +27,13 @@ Rrst rst_src rst_n 50
 
 Xdut rf_in lo_in clk8 rst_n out vdd 0 mixer
 
+* Bottom plate of Cc, met3 over substrate, which sits on a node inside the transconductor
+Cbottom xdut.xgm.drain 0 9.7f
+
 * IF stage input, 100 fF
 Xload out 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 .include $ROOT/spice/mixer.spice
 .include $ROOT/spice/mixer_wires.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/build/mixer_sequencer.spice

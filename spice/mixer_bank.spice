@@ -3,38 +3,45 @@
 
 * LO commutation
 * 20 um: Ron about 35 ohm at vcm, small against the 16 pF it feeds; 4 fingers of 5 um
-XSLO tap lo hist vss sky130_fd_pr__nfet_01v8 w=20u l=0.15u nf=4 ad=2.9p as=4.35p pd=1.16u ps=11.74u
-XSLOB tap lob vcm vss sky130_fd_pr__nfet_01v8 w=20u l=0.15u nf=4 ad=2.9p as=4.35p pd=1.16u ps=11.74u
+XSLO tap lo hist vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
+XSLOB tap lob vcm vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
 
 * Integrate switches
 * 16 um: Ron_int x Ch Cr / (Ch + Cr) under 0.15 ns at tt with hist at vcm + 0.25 V
-XSINTA0 hist sa0 cra0 vss sky130_fd_pr__nfet_01v8 w=16u l=0.15u nf=4 ad=2.32p as=3.48p pd=1.16u ps=9.74u
-XSINTA1 hist sa1 cra1 vss sky130_fd_pr__nfet_01v8 w=16u l=0.15u nf=4 ad=2.32p as=3.48p pd=1.16u ps=9.74u
-XSINTA2 hist sa2 cra2 vss sky130_fd_pr__nfet_01v8 w=16u l=0.15u nf=4 ad=2.32p as=3.48p pd=1.16u ps=9.74u
-XSINTA3 hist sa3 cra3 vss sky130_fd_pr__nfet_01v8 w=16u l=0.15u nf=4 ad=2.32p as=3.48p pd=1.16u ps=9.74u
-XSINTB0 hist sb0 crb0 vss sky130_fd_pr__nfet_01v8 w=16u l=0.15u nf=4 ad=2.32p as=3.48p pd=1.16u ps=9.74u
-XSINTB1 hist sb1 crb1 vss sky130_fd_pr__nfet_01v8 w=16u l=0.15u nf=4 ad=2.32p as=3.48p pd=1.16u ps=9.74u
-XSINTB2 hist sb2 crb2 vss sky130_fd_pr__nfet_01v8 w=16u l=0.15u nf=4 ad=2.32p as=3.48p pd=1.16u ps=9.74u
-XSINTB3 hist sb3 crb3 vss sky130_fd_pr__nfet_01v8 w=16u l=0.15u nf=4 ad=2.32p as=3.48p pd=1.16u ps=9.74u
+XSINTA0 hist sa0 cra0 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
+XSINTA1 hist sa1 cra1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
+XSINTA2 hist sa2 cra2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
+XSINTA3 hist sa3 cra3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
+XSINTB0 hist sb0 crb0 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
+XSINTB1 hist sb1 crb1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
+XSINTB2 hist sb2 crb2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
+XSINTB3 hist sb3 crb3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
 
 * Dump and reset switches
 * 3 um: Ron x Cr near 0.5 ns, a third of the settling budget, with little charge injection
-XSDUMPA0 cra0 dump_a out vss sky130_fd_pr__nfet_01v8 w=3u l=0.15u ad=0.87p as=0.87p pd=6.58u ps=6.58u
-XSDUMPA1 cra1 dump_a out vss sky130_fd_pr__nfet_01v8 w=3u l=0.15u ad=0.87p as=0.87p pd=6.58u ps=6.58u
-XSDUMPA2 cra2 dump_a out vss sky130_fd_pr__nfet_01v8 w=3u l=0.15u ad=0.87p as=0.87p pd=6.58u ps=6.58u
-XSDUMPA3 cra3 dump_a out vss sky130_fd_pr__nfet_01v8 w=3u l=0.15u ad=0.87p as=0.87p pd=6.58u ps=6.58u
-XSRSTA0 cra0 rst_a vcm vss sky130_fd_pr__nfet_01v8 w=3u l=0.15u ad=0.87p as=0.87p pd=6.58u ps=6.58u
-XSRSTA1 cra1 rst_a vcm vss sky130_fd_pr__nfet_01v8 w=3u l=0.15u ad=0.87p as=0.87p pd=6.58u ps=6.58u
-XSRSTA2 cra2 rst_a vcm vss sky130_fd_pr__nfet_01v8 w=3u l=0.15u ad=0.87p as=0.87p pd=6.58u ps=6.58u
-XSRSTA3 cra3 rst_a vcm vss sky130_fd_pr__nfet_01v8 w=3u l=0.15u ad=0.87p as=0.87p pd=6.58u ps=6.58u
-XSDUMPB0 crb0 dump_b out vss sky130_fd_pr__nfet_01v8 w=3u l=0.15u ad=0.87p as=0.87p pd=6.58u ps=6.58u
-XSDUMPB1 crb1 dump_b out vss sky130_fd_pr__nfet_01v8 w=3u l=0.15u ad=0.87p as=0.87p pd=6.58u ps=6.58u
-XSDUMPB2 crb2 dump_b out vss sky130_fd_pr__nfet_01v8 w=3u l=0.15u ad=0.87p as=0.87p pd=6.58u ps=6.58u
-XSDUMPB3 crb3 dump_b out vss sky130_fd_pr__nfet_01v8 w=3u l=0.15u ad=0.87p as=0.87p pd=6.58u ps=6.58u
-XSRSTB0 crb0 rst_b vcm vss sky130_fd_pr__nfet_01v8 w=3u l=0.15u ad=0.87p as=0.87p pd=6.58u ps=6.58u
-XSRSTB1 crb1 rst_b vcm vss sky130_fd_pr__nfet_01v8 w=3u l=0.15u ad=0.87p as=0.87p pd=6.58u ps=6.58u
-XSRSTB2 crb2 rst_b vcm vss sky130_fd_pr__nfet_01v8 w=3u l=0.15u ad=0.87p as=0.87p pd=6.58u ps=6.58u
-XSRSTB3 crb3 rst_b vcm vss sky130_fd_pr__nfet_01v8 w=3u l=0.15u ad=0.87p as=0.87p pd=6.58u ps=6.58u
+XSDUMPA0 cra0 dump_a out vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSDUMPA1 cra1 dump_a out vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSDUMPA2 cra2 dump_a out vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSDUMPA3 cra3 dump_a out vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSRSTA0 cra0 rst_a vcm vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSRSTA1 cra1 rst_a vcm vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSRSTA2 cra2 rst_a vcm vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSRSTA3 cra3 rst_a vcm vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSDUMPB0 crb0 dump_b out vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSDUMPB1 crb1 dump_b out vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSDUMPB2 crb2 dump_b out vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSDUMPB3 crb3 dump_b out vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSRSTB0 crb0 rst_b vcm vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSRSTB1 crb1 rst_b vcm vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSRSTB2 crb2 rst_b vcm vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSRSTB3 crb3 rst_b vcm vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* History reset
+* rst_a and rst_b are high together only while the sequencer is held in reset, so this series
+* pair returns hist to vcm before the first window and stays open through the rotation. Without
+* it hist starts wherever power-up left it and drifts back through the leakage for a hundred cycles.
+XSHRSTA hist rst_a hrst vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSHRSTB hrst rst_b vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Capacitors, 0.5 pF MIM units, top plate on the switch side
 * Ch = 7 Cr, a = 0.875

@@ -1,0 +1,43 @@
+PYTHON ?= python3
+
+LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+SEQUENCER_PORTS = clk8 rst_n int_a0 int_a1 int_a2 int_a3 int_b0 int_b1 int_b2 int_b3 dump_a dump_b rst_a rst_b
+
+.PHONY: all deps sequencer sequencer-bench test tones signoff clean
+
+all: sequencer
+
+# Sequencer netlist
+sequencer: build/mixer_sequencer.spice
+
+build/sky130_fd_sc_hd__tt_025C_1v80.lib: $(LIBERTY)
+	mkdir -p build
+	ln -sf $(LIBERTY) $@
+
+build/mixer_sequencer.v: rtl/mixer_sequencer.sv scripts/synth_sequencer.ys build/sky130_fd_sc_hd__tt_025C_1v80.lib
+	TMPDIR=/tmp yosys -q -l build/synth_sequencer.log -s scripts/synth_sequencer.ys
+
+build/mixer_sequencer.spice: build/mixer_sequencer.v scripts/netlist_to_spice.py
+	$(PYTHON) scripts/netlist_to_spice.py build/mixer_sequencer.v --ports "$(SEQUENCER_PORTS)" -o $@
+
+# Icarus testbench and reset test
+sequencer-bench:
+	sh benches/sequencer.sh
+
+# Python packages of the read-out and its tests
+deps:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check 'numpy>=1.24' 'pytest>=7'
+
+# Tests of the project's own measurement and netlist code
+test: deps sequencer
+	$(PYTHON) -m pytest -q tests
+
+# Main job: the tone bench at the typical corner
+tones: deps sequencer
+	signoff sim signoff/mixer.toml tones --corner tt
+
+signoff: sequencer
+	signoff run signoff/mixer.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,113 @@
+Loop gain of the transconductor and the vcm follower
+
+* A bench can't insert a break source inside a cell, so we split each loop at one node and
+* measure the two halves on two copies, each driven through 1 F. That keeps the DC loop closed
+* and every load real, and T = -(forward gain) x (feedback factor). A Tian double injection on
+* an edited copy of each cell agreed within 0.5 deg for the transconductor and read 2 deg
+* lower than this split for the vcm follower.
+
+Vdd vdd 0 {vdd}
+Vdrive drive 0 dc 0 ac 1
+
+* Transconductor loop, split at the input gates
+Vvcm vcm_ideal 0 0.35
+
+Vsrc_fb src_fb 0 0
+Rsrc_fb src_fb in_fb 50
+Rterm_fb in_fb 0 50
+Xgm_fb in_fb tap_fb vdd 0 mixer_gm
+Cbottom_fb xgm_fb.drain 0 9.7f
+Ctap_fb tap_fb 0 25f
+XSLO_fb tap_fb vdd vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
+XSLOB_fb tap_fb 0 vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
+Cdrive_fb xgm_fb.drain drive 1
+
+Vsrc_fw src_fw 0 0
+Rsrc_fw src_fw in_fw 50
+Rterm_fw in_fw 0 50
+Xgm_fw in_fw tap_fw vdd 0 mixer_gm
+Cbottom_fw xgm_fw.drain 0 9.7f
+Ctap_fw tap_fw 0 25f
+XSLO_fw tap_fw vdd vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
+XSLOB_fw tap_fw 0 vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
+Cdrive_fw xgm_fw.gate drive 1
+
+* Bank load on vcm: one group of four Cr through its reset switches, and the route
+.subckt reset_load vcm rst vss
+XSRST0 vcm rst cr0 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSRST1 vcm rst cr1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSRST2 vcm rst cr2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSRST3 vcm rst cr3 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Ccr0 cr0 vss 2p
+Ccr1 cr1 vss 2p
+Ccr2 cr2 vss 2p
+Ccr3 cr3 vss 2p
+Croute vcm vss 30f
+.ends reset_load
+
+* vcm follower loop, split at the gate of XMSH, with the reset switches closed
+Xvcm_fb vcm_fb vdd 0 mixer_vcm
+Xload_fb vcm_fb vdd 0 reset_load
+Cdrive_vfb vcm_fb drive 1
+
+Xvcm_fw vcm_fw vdd 0 mixer_vcm
+Xload_fw vcm_fw vdd 0 reset_load
+Cdrive_vfw xvcm_fw.shunt drive 1
+
+* The same with the reset switches open, the lightest load
+Xvcm_ifb vcm_ifb vdd 0 mixer_vcm
+Xload_ifb vcm_ifb 0 0 reset_load
+Cdrive_vifb vcm_ifb drive 1
+
+Xvcm_ifw vcm_ifw vdd 0 mixer_vcm
+Xload_ifw vcm_ifw 0 0 reset_load
+Cdrive_vifw xvcm_ifw.shunt drive 1
+
+.control
+ac dec 40 100 1e10
+
+let loop_gm = -(v(xgm_fw.drain) / v(xgm_fw.gate)) * (v(xgm_fb.gate) / v(xgm_fb.drain))
+let loop_vcm = -(v(vcm_fw) / v(xvcm_fw.shunt)) * (v(xvcm_fb.shunt) / v(vcm_fb))
+let loop_vcm_idle = -(v(vcm_ifw) / v(xvcm_ifw.shunt)) * (v(xvcm_ifb.shunt) / v(vcm_ifb))
+
+* Margin at every unity crossing, worst kept
+* A loop that never reaches unity gain, or that starts with the wrong sign, has lost its bias
+* or its gain. It is given no margin, so the row fails rather than passing on an empty search.
+let worst = 1000
+foreach name gm vcm vcm_idle
+  let magnitude = abs(loop_$name)
+  let phase = 180 + cph(loop_$name) * 180 / pi
+  let count = length(magnitude)
+  let margin = 1000
+  let ugf = 0
+  if abs(phase[0] - 180) gt 30
+    let margin = 0
+  end
+  let index = 1
+  while index lt count
+    let above_before = magnitude[index - 1] ge 1
+    let above_after = magnitude[index] ge 1
+    if above_before ne above_after
+      let step = (magnitude[index - 1] - 1) / (magnitude[index - 1] - magnitude[index])
+      let crossing_phase = phase[index - 1] + step * (phase[index] - phase[index - 1])
+      if crossing_phase lt margin
+        let margin = crossing_phase
+        let ugf = frequency[index - 1] * (frequency[index] / frequency[index - 1]) ^ step / 1e6
+      end
+    end
+    let index = index + 1
+  end
+  if margin eq 1000
+    let margin = 0
+  end
+  let dc_gain = magnitude[0]
+  echo "pm_{$name}_deg = $&margin"
+  echo "ugf_{$name}_mhz = $&ugf"
+  echo "dc_loop_gain_$name = $&dc_gain"
+  if margin lt worst
+    let worst = margin
+  end
+end
+echo "phase_margin_deg = $&worst"
+.endc
+.end

@@ -1,0 +1,94 @@
+Design notes
+============
+
+These notes keep what the schematics cannot say on their own: where the first cut departs from the
+plan, each design failure met on the way with its cause and fix, and the run-time figures that the
+benches are built around. Every figure names the bench and corner that made it, and all of them come
+from the schematic, since nothing is drawn yet.
+
+Departures from the plan
+------------------------
+
+Transconductor cascodes
+   The plan biases both cascodes from the replica branch. The pfet cascode is instead a standard-Vt
+   device (144/0.25) with its gate on ``vss``. Rf holds the drain at the trip point, which leaves the
+   pfet side only |Vtp| plus one overdrive of headroom, and a biased low-Vt pfet cascode at L = 0.35 um
+   reached a gm/gds of only about 7. The standard-Vt pfet at L = 0.25 um gives 19 to 21, and its own
+   Vsg sets ``mid_p`` about 0.55 V below ``vdd`` at every corner. The nfet cascode keeps a replica bias,
+   a diode stacked on an input-replica nfet, so that ``bias_n`` tracks the input's Vdsat.
+
+Drain level shift
+   A 0.42/7.5 low-Vt pfet (``XMPSH``, gate on ``trip``) feeds a small current into ``gate``. It flows
+   through Rf and sets the drain 0.15 V below the trip point at tt (0.34 V at ff_hot, about 0.02 V at
+   ss_cold), which gives the pfet cascode the headroom that it needs.
+
+History reset
+   The plan resets Cb and every Cr but not Ch. The bank now has a series pair of 4 um nfets from
+   ``hist`` to ``vcm``, one on ``rst_a`` and one on ``rst_b``. Both lines are high together only while
+   the sequencer is held in reset, so the pair is open through the whole rotation and the bank needs no
+   new port. The failure that called for it is note 9 below.
+
+Device units
+   Every MOSFET size is written in the kit's um with no suffix (``w=20 l=0.15 ad=2.9 pd=1.16``). The
+   bank and the vcm reference first carried SI areas (``ad=2.9p``), which the models' 1 um scale turns
+   into no junction at all. The gm block bench always loaded ``tap`` with switches written in um, and
+   with the present transconductor it gives C_tap = 126.1 fF and C_leak = 146.7 fF at 770 MHz and
+   157.0 fF at 470 MHz (``signoff sim signoff/mixer.toml gm_block --corner tt``, schematic).
+
+Design failures
+---------------
+
+1. **gm of the first transconductor.** It gave 3.55 mS at 0.90 mA at tt, because both input devices sat
+   in triode (the input pfet at about 0.24 V of Vds). A plain inverter at the same current gives
+   7.5 mS. The input pair was resized (11/0.15 and 80/0.35) together with notes 2 to 5.
+2. **pfet cascode in triode.** Scaled up with a low-Vt pfet cascode, the block gave 4.6 mS and an ro of
+   only 2.5 kohm, because Rf forces the drain to the trip point and the pfet side has no room for a
+   cascode overdrive. The drain level shift above fixed it.
+3. **Low gm/gds of the low-Vt pfet cascode.** At L = 0.35 um it limited the pfet side to about 9 kohm.
+   The standard-Vt pfet at L = 0.25 um with its gate on ``vss`` replaced it.
+4. **ro of 12 kohm at ss_cold with every device saturated.** The ``bias_n`` diode runs at only 35 uA,
+   so the cascode's Cgs moved its gate at RF. A 2 pF MOS capacitor on ``bias_n`` (``XMNDEC``) took ro
+   to 39 kohm.
+5. **bias_n from a single diode** went to 1.51 V at ff_hot, starved the nfet cascode and gave 3.1 kohm.
+   The stacked replica bias tracks: 1.22 V at tt, 1.35 V at ff_hot.
+6. **Lead/lag network removed.** It saved 7 fF of output capacitance, but the phase margin of the Rf
+   loop fell to 0 deg at ss_cold. The network stays, with a larger Cx, which gives 65 deg at ss_cold
+   (``stability``).
+7. **Sized for 8.25 mS** (inputs 12/88), C_leak at tt and 470 MHz became 166 fF, so the inputs went back
+   to 11/80 for 7.7 mS.
+8. **No start-up.** The ``startup`` bench found that the transconductor could rest with no current:
+   ``trip`` at 1.75 V holds the bias pfet off, ``bias_n`` stays near 0.2 V, and the replica's nfet side
+   never turns on, so ``settle_ns`` read 1e6 at tt and ss_cold. A 0.42/20 pfet with its gate on
+   ``vss`` now feeds about 0.4 uA into ``bias_n``, and the block settles within 2.3 us at every corner.
+   The planted fault ``gm_without_startup`` removes that device again.
+9. **Gain drop of 0.83 dB at -22 dBm** in ``tones`` at tt and 770 MHz, against 0.10 dB from the
+   transconductor, bank and vcm reference driven with ideal clocks. The operating point leaves ``hist``
+   floating, and it started at 0.09 V. With no reset of its own, ``hist`` returns to ``vcm`` only
+   through the Cr sharing and the C_tap leakage, with a time constant near 40 LO cycles, and the first
+   dump put -55 mV on ``out``. The tail of that transient fell into the small-signal record, where it
+   was a sizeable part of the 6 mV tone. The small-signal gain read 11.55 dB and the drop 0.83 dB.
+   With the history reset pair above, ``tones`` at tt and 770 MHz gives 10.71 dB and a drop of 0.07 dB
+   (``signoff sim signoff/mixer.toml tones --corner tt``, schematic).
+10. **C_leak at ff_hot.** The transconductor draws 2.57 mA at ff_hot (1.8 times tt) for hardly any
+    more gm, and its four saturation voltages leave each device only 0.1 to 0.17 V of margin, so ro is
+    5.5 kohm and C_leak is 187.6 fF at 770 MHz and 225.0 fF at 470 MHz against 160 fF
+    (``gm_block``, ff_hot). This is the first recorded attempt. A current limit at the fast corner, a
+    longer input L or a boosted cascode are the candidates, and the rows ``leakage_770`` and
+    ``leakage_470`` stay pending at ff_hot.
+
+Observations not yet acted on
+-----------------------------
+
+The LO driver's block bench shows the S_int gates making before they break by 10 to 20 ps at 0.8 V
+(``sint_break_ps`` of ``lo_driver_block`` at tt, ss_cold and ff_hot). The edges fall in LO-low, where
+``hist`` is isolated from the transconductor, so the overlap only lets the closing Cr share a little
+more charge with the opening one. Its cost on gain and rejection has not been measured separately.
+
+Run time
+--------
+
+One whole-circuit transient of 560 LO cycles with a 20 ps step limit takes about 4.5 minutes of one
+core at 770 MHz and 6.5 minutes at 470 MHz, against the plan's estimate of 3 and 5 minutes. The
+sequencer's 432 standard-cell transistors take most of it: the same deck with the sequencer replaced by
+fixed sources ran 156 ns in 12.5 s instead of 55 s. KLU instead of Sparse 1.3 saved 9%, and device
+bypass made the run slower.

@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was read before any circuit was designed, by reviewers who had no part in it and who worked
+concrete cases through it by hand: headroom, range, stability and start-up at the worst corner, the
+sequencer's states and the CPU time of the longest run. Each fault below came with its failing case and
+was fixed in the plan before the first circuit. The last column names the bench or run that now shows the
+case, and says where that bench is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 26 26
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 1
+     - blocker
+     - A plain inverter at L = 0.15 um has gm x ro of 7 to 12, so at 8 mS ro is only 1.1 to 1.5 kohm.
+       The LO-rate square wave at ``tap`` then leaks T/(4 ro) of charge through Cc every cycle, h falls
+       to 0.94 to 0.97 and the alias rejection to 23 to 27 dB before mismatch.
+     - Cascoded complementary inverter, Ch = 7 Cr (a = 0.875), and a leakage budget
+       C_leak = C_tap + T/(4 ro) + overlap of at most 160 fF at every corner and both band edges.
+     - ``gm_block`` prints ro, C_tap and C_leak at 470 and 770 MHz at every corner (rows
+       ``leakage_770`` and ``leakage_470``); ``alias`` at tt with mismatch. The model bench, which
+       will print h, and the crossing run at ff_hot and 470 MHz are not built yet.
+   * - 2
+     - blocker
+     - With standard-Vt devices the n and p thresholds at ss and -40 C add up to about 1.6 V against a
+       1.62 V supply. The self-biased inverter has almost no overdrive, gm falls to 0.2 to 0.4 of tt
+       and the gain to -2 to +5 dB, below the 6 dB function row.
+     - Input pair on nfet_01v8_lvt and pfet_01v8_lvt, and a gm budget of at least 0.6 of tt at
+       ss_cold and at most 1.4 of tt at ff_hot.
+     - ``gm_block`` at every corner (row ``gm_spread``); ``tones`` for the row ``function`` at
+       ss_cold.
+   * - 3
+     - major
+     - With 800-cycle records and three transients a deck, ``tones`` at 470 MHz takes 20 minutes with a
+       20 ps step limit and 43 minutes with 5 ps, past the 30-minute run limit, and CI with its faults
+       takes 34 to 75 minutes on 8 cores.
+     - A record of one IF period (8 output samples), about 560 LO cycles a transient, a 20 ps step
+       limit justified once against 5 ps, and faults aimed at short benches.
+     - The 20 ps against 5 ps comparison of ``tones`` at tt in the design notes, and the wall time
+       that ``.ci/run`` prints.
+   * - 4
+     - major
+     - While S_lo and S_lob both conduct, ``hist`` is shorted to ``vcm`` through about 100 ohm. At
+       ff_hot the natural gap between them is a few ps, and 10 ps of overlap costs 1.25% of the charge
+       each cycle, which takes the rejection down to 25.1 to 26.8 dB.
+     - Non-overlapping ``lo`` and ``lob`` from a cross-coupled NOR pair, with a gap of at least 10 ps
+       at ff_hot measured at vcm + Vth, counted in C_leak.
+     - ``tones`` prints ``lo_gap_ps`` at every corner, and ``lo_driver_block`` holds it with the row
+       ``lo_gap``.
+   * - 5
+     - major
+     - A dfrtp_1 into 40 fF switches 1.0 to 1.15 ns after the clock at ss_n40C_1v60 and 0.37 ns at
+       ff_100C_1v95. The spread is wider than the 0.65 ns LO-low half, so no fixed clk8 phase keeps every
+       Cr switching within LO-low. A Cr that switches in mid-sample splits that sample between two
+       windows, and the rejection drops from 31.3 dB to 28.7 to 30.9 dB.
+     - Latches in the LO driver, transparent while ``lo`` is low, retime the eight integrate lines,
+       and ``clk8`` rises 0.2 ns ahead of an ``lo_in`` rising edge.
+     - ``tones`` prints where the S_int edges fall in the LO cycle (``sint_edge_early``,
+       ``sint_edge_late``) at every corner; ``alias``.
+   * - 6
+     - minor
+     - With every switch open during reset, Cb and the Cr keep whatever charge they started with. A
+       0.4 V start error still puts 1 mV into the wanted bin after 7 output periods, up to 1.2 dB on
+       the -45 dBm gain.
+     - While ``rst_n`` is low the dump and reset switches of both banks are closed and every S_int is
+       open, so Cb and every Cr start at ``vcm``. The first integrate phase after the release keeps the
+       half-slot guard.
+     - The sequencer testbench checks the reset state and the first rotation after each release
+       (rows ``sequencer_bench`` and ``sequencer_reset``); ``startup``.
+   * - 7
+     - minor
+     - The parked IF current is gm x v / pi, 64 uA at 8 mS and -22 dBm, so a 200 ohm reference gives
+       12.8 mV of ripple. It reaches ``out`` through the reset level, about 22 dB under the signal, and
+       moves the gain by up to 0.65 dB that only the model's agreement would show. Each reset also
+       returns up to 1.5 pC within one slot.
+     - The ``vcm`` output impedance is at most 100 ohm from 1 to 10 MHz, with at least 30 pF of
+       decoupling, and is back within 3 mV by the end of each reset slot. The model takes the
+       impedance from a block simulation.
+     - ``vcm_block`` (row ``vcm_impedance``). The model bench and its row ``model_agreement`` are not
+       built yet.
+   * - 8
+     - minor
+     - ``hist`` swings 1.51 times ``out`` at LO/256. With 13 dB of gain or more it leaves vcm +/- 0.3 V at
+       tt and 470 MHz and at ff_hot and 770 MHz, and at ss_cold a 0.15 V swing on a 0.4 V common mode
+       leaves an nfet switch only 0.02 to 0.18 V of overdrive.
+     - About 12 dB of gain at tt and 770 MHz, ``vcm`` near 0.35 V, and switches sized for their Ron at
+       the ss_cold top of the swing.
+     - ``tones`` for the rows ``drop_large`` at every corner and ``drop_large_470``.
