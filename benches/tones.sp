@@ -10,23 +10,23 @@ set wr_singlescale
 set wr_vecnames
 
 * Wanted tone, small signal
-save v(out) v(emf) v(xdut.ia0) v(xdut.ib0) v(xdut.lo) v(xdut.lob) v(xdut.sa0) v(xdut.sa1) v(xdut.sa2) v(xdut.sa3) v(xdut.sb0) v(xdut.sb1) v(xdut.sb2) v(xdut.sb3) i(vsup)
+save v(out) v(emf) v(xdut.ia0) v(xdut.ib0) v(xdut.xcore.lo) v(xdut.xcore.lob) v(xdut.xcore.sa0) v(xdut.xcore.sa1) v(xdut.xcore.sa2) v(xdut.xcore.sa3) v(xdut.xcore.sb0) v(xdut.xcore.sb1) v(xdut.xcore.sb2) v(xdut.xcore.sb3) i(vsup)
 tran 20p $&tstop 0 20p
 meas tran isup avg i(vsup) from=$&trec to=$&tstop
 let power_mw = -isup*vsup*1e3
 echo "power_mw = $&power_mw"
 let ia0 = v(xdut.ia0)
 let ib0 = v(xdut.ib0)
-let lo = v(xdut.lo)
-let lob = v(xdut.lob)
-let sa0 = v(xdut.sa0)
-let sa1 = v(xdut.sa1)
-let sa2 = v(xdut.sa2)
-let sa3 = v(xdut.sa3)
-let sb0 = v(xdut.sb0)
-let sb1 = v(xdut.sb1)
-let sb2 = v(xdut.sb2)
-let sb3 = v(xdut.sb3)
+let lo = v(xdut.xcore.lo)
+let lob = v(xdut.xcore.lob)
+let sa0 = v(xdut.xcore.sa0)
+let sa1 = v(xdut.xcore.sa1)
+let sa2 = v(xdut.xcore.sa2)
+let sa3 = v(xdut.xcore.sa3)
+let sb0 = v(xdut.xcore.sb0)
+let sb1 = v(xdut.xcore.sb1)
+let sb2 = v(xdut.xcore.sb2)
+let sb3 = v(xdut.xcore.sb3)
 wrdata tones_small.txt out emf ia0 ib0 lo lob sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3
 
 * Wanted tone, large

@@ -35,6 +35,17 @@ Device units
    with the present transconductor it gives C_tap = 126.1 fF and C_leak = 146.7 fF at 770 MHz and
    157.0 fF at 470 MHz (``signoff sim signoff/mixer.toml gm_block --corner tt``, schematic).
 
+Benches without the sequencer
+   The plan runs ``alias`` and ``linearity`` on the whole circuit. They run on ``mixer_core``, the
+   top level without the sequencer, with the integrate, dump and reset lines driven from sources that
+   follow the rotation table with the sequencer's clock-to-output at tt (0.6 ns, from
+   ``sequencer_cells``) through 50 ohm. The sequencer's standard cells cost three quarters of a
+   whole-circuit transient (see Run time), and these two benches hold 26 of the 38 transients of a sign-off
+   run, so the whole circuit would need about 210 core-minutes against a CI budget of 150. The
+   rejection rows name the bank, the transconductor and the LO driver, none of which changes here, and
+   the LO driver's latches still retime the lines. The sequencer's own timing is judged by ``tones``
+   (the S_int edge position) and ``sequencer_cells``.
+
 Design failures
 ---------------
 
@@ -90,5 +101,34 @@ Run time
 One whole-circuit transient of 560 LO cycles with a 20 ps step limit takes about 4.5 minutes of one
 core at 770 MHz and 6.5 minutes at 470 MHz, against the plan's estimate of 3 and 5 minutes. The
 sequencer's 432 standard-cell transistors take most of it: the same deck with the sequencer replaced by
-fixed sources ran 156 ns in 12.5 s instead of 55 s. KLU instead of Sparse 1.3 saved 9%, and device
-bypass made the run slower.
+fixed sources ran 156 ns in 12.5 s instead of 55 s. The run averages 3.8 Newton iterations a time
+point and spends 70% of its time loading devices. KLU instead of Sparse 1.3 saved 9% with the
+sequencer and nothing without it, while device bypass, a looser reltol (2e-3), abstol (1e-10) or vntol
+(1e-5) saved nothing or made the run slower. So the budget is met by the number of whole-circuit
+transients: ``tones`` keeps the whole circuit (12 transients in a sign-off run), and ``alias`` and
+``linearity`` run on the core (26 transients at about a quarter of the cost).
+
+The core benches agree with the whole circuit. At tt with the five mismatch samples, ``alias`` on the
+whole circuit gave 30.37 to 30.65 dB at 770 MHz and 29.95 to 30.13 dB at 470 MHz, and on the core 30.09
+to 30.22 dB and 29.74 to 29.82 dB. ``linearity`` at tt gave an IIP3 of +1.44 dBm on the whole circuit
+and +1.39 dBm on the core (``signoff sim`` of each, schematic).
+
+Step limit
+   ``tones`` at tt and 770 MHz was run once by hand with a 5 ps step limit on the deck that signoff
+   wrote, against the 20 ps limit of the bench (schematic, same netlist):
+
+   ===================  ==========  ==========
+   Figure               20 ps       5 ps
+   ===================  ==========  ==========
+   gain_db              10.714      10.856
+   drop_large_db        0.075       0.047
+   drop_blocked_db      0.003       0.004
+   lo_gap_ps            32.2        22.9
+   sint_edge_early      0.5979      0.5965
+   sint_edge_late       0.6093      0.6086
+   ===================  ==========  ==========
+
+   The 20 ps limit reads the gain 0.14 dB low and the drops within 0.03 dB, against 1 dB limits and a
+   gain 4.7 dB above its row, so it stands. The lo/lob gap is read from waveform points 20 ps apart and
+   is only a coarse figure in ``tones``. ``lo_driver_block`` takes it with a 2 ps step and holds it with
+   the row ``lo_gap``.
