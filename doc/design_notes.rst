@@ -95,6 +95,11 @@ The LO driver's block bench shows the S_int gates making before they break by 10
 ``hist`` is isolated from the transconductor, so the overlap only lets the closing Cr share a little
 more charge with the opening one. Its cost on gain and rejection has not been measured separately.
 
+``tones`` at ff_hot puts the latest S_int edge at 0.92 of the LO cycle after ``lo`` rises, against
+0.61 at tt and 0.68 at ss_cold (``signoff sim signoff/mixer.toml tones --corner ff_hot``, schematic).
+That edge lies near the end of LO-low, close to the next closing edge of the latches. The arrival
+window of the integrate lines is not measured yet and is listed as pending.
+
 Run time
 --------
 
