@@ -32,7 +32,48 @@ rises 0.2 ns ahead of a rising edge of `lo_in`.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from one CI run of 2026-12-22 (`.ci/run`, which calls
+`signoff run signoff/mixer.toml`), on the schematic of every block: nothing is drawn or extracted yet,
+and the model does not exist yet. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives
+high) and ff_hot (ff, 1.98 V, 85 C, passives low). The run ended in SIGNOFF OPEN, with every failure
+on the pending list. It took 18.8 minutes on 8 cores, about 95 core-minutes of simulation.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Conversion gain, -45 dBm, 770 MHz (`function`, `function_tt`) | at least 6 dB | 10.71 | 7.57 | 11.49 | tones |
+| Conversion gain, -45 dBm, 470 MHz (`function_470`) | at least 6 dB | 14.94 | | | tones |
+| Gain drop at -22 dBm, 770 MHz (`drop_large`) | within 1 dB | 0.07 | 0.05 | 0.11 | tones |
+| Gain drop at -22 dBm, 470 MHz (`drop_large_470`) | within 1 dB | 0.11 | | | tones |
+| Gain drop under a -30 dBm blocker, 770 MHz (`drop_blocked`) | within 1 dB | 0.003 | 0.006 | -0.046 | tones |
+| Gain drop under a -30 dBm blocker, 470 MHz (`drop_blocked_470`) | within 1 dB | 0.012 | | | tones |
+| Alias rejection, 770 MHz, 5 mismatch samples (`rejection`) | at least 25 dB | 30.09 to 30.22 | | | alias, schematic bank |
+| Alias rejection, 470 MHz, 5 mismatch samples (`rejection_470`) | at least 25 dB | 29.74 to 29.82 | | | alias, schematic bank |
+| Supply power, 770 MHz (`power`) | at most 15 mW | 3.81 | | | tones |
+| Model against transistors (`model_agreement`) | within 1 dB | pending | | | model (not built) |
+| Worst phase margin (`stability`) | at least 45 deg | 86.2 | 65.3 | 88.7 | stability |
+| Start-up settling (`startup`) | at most 5000 ns | 1973 | 2273 | 1648 | startup |
+| Sequencer testbench failures (`sequencer_bench`) | 0 | 0 | | | sequencer |
+| Sequencer outputs unknown after reset (`sequencer_reset`) | 0 | 0 | | | sequencer |
+| Flow slack and routing (`flow_setup`, `flow_hold`, `flow_route`) | at least 0 ns, 0 | pending | | | flow (not built) |
+| IIP3, stretch (`iip3`) | at least -10 dBm | +1.39 | -0.80 | -1.23 | linearity |
+| Noise figure estimate, stretch (`noise_figure`) | at most 16.5 dB | 13.42 | 13.86 | 14.09 | noise |
+
+Rows of the project's own, on the blocks:
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Rotation table on the sequencer's cells (`sequencer_table`) | 0 wrong samples | 0 | 0 | 0 | sequencer_cells |
+| Transconductance, 770 MHz (`gm_spread`) | 4.8 to 11.2 mS | 7.74 | 5.86 | 8.23 | gm_block |
+| Charge leakage, 770 MHz (`leakage_770`) | at most 160 fF | 146.7 | 140.1 | 187.6 (missed) | gm_block |
+| Charge leakage, 470 MHz (`leakage_470`) | at most 160 fF | 157.0 | 142.7 | 225.0 (missed) | gm_block |
+| lo/lob non-overlap (`lo_gap`) | at least 10 ps | 30.9 | 60.8 | 18.7 | lo_driver_block |
+| Slowest LO edge, 10 to 90% (`lo_edges`) | at most 80 ps | 55.3 | 69.0 | 50.4 | lo_driver_block |
+| vcm impedance, 1 to 10 MHz (`vcm_impedance`) | at most 100 ohm | 37.7 | 39.6 | 39.1 | vcm_block |
+
+The two leakage rows miss at ff_hot, where the transconductor's output resistance falls to 5.5 kohm,
+and stand on the pending list. `alias` and `linearity` run on the analog core with the sequencer's
+outputs from sources, and `tones` on the whole circuit with the sequencer as standard cells. The
+design notes give the reasons and compare the two.
 
 ## Use
 
