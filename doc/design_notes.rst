@@ -31,9 +31,10 @@ History reset
 Device units
    Every MOSFET size is written in the kit's um with no suffix (``w=20 l=0.15 ad=2.9 pd=1.16``). The
    bank and the vcm reference first carried SI areas (``ad=2.9p``), which the models' 1 um scale turns
-   into no junction at all. The gm block bench always loaded ``tap`` with switches written in um, and
-   with the present transconductor it gives C_tap = 126.1 fF and C_leak = 146.7 fF at 770 MHz and
-   157.0 fF at 470 MHz (``signoff sim signoff/mixer.toml gm_block --corner tt``, schematic).
+   into no junction at all. The gm block bench always loaded ``tap`` with switches written in um. With
+   the present transconductor and the 25 fF route of the wire loads, it gives C_tap = 151.1 fF and
+   C_leak = 171.7 fF at 770 MHz and 182.0 fF at 470 MHz (``signoff sim signoff/mixer.toml gm_block
+   --corner tt``, schematic). Note 10 has the rest.
 
 Benches without the sequencer
    The plan runs ``alias`` and ``linearity`` on the whole circuit. They run on ``mixer_core``, the
@@ -80,12 +81,19 @@ Design failures
    was a sizeable part of the 6 mV tone. The small-signal gain read 11.55 dB and the drop 0.83 dB.
    With the history reset pair above, ``tones`` at tt and 770 MHz gives 10.71 dB and a drop of 0.07 dB
    (``signoff sim signoff/mixer.toml tones --corner tt``, schematic).
-10. **C_leak at ff_hot.** The transconductor draws 2.57 mA at ff_hot (1.8 times tt) for hardly any
-    more gm, and its four saturation voltages leave each device only 0.1 to 0.17 V of margin, so ro is
-    5.5 kohm and C_leak is 187.6 fF at 770 MHz and 225.0 fF at 470 MHz against 160 fF
-    (``gm_block``, ff_hot). This is the first recorded attempt. A current limit at the fast corner, a
-    longer input L or a boosted cascode are the candidates, and the rows ``leakage_770`` and
-    ``leakage_470`` stay pending at ff_hot.
+10. **C_leak over its budget.** The gm block bench first left out the 25 fF route between the
+    transconductor and the bank, which S_lo and S_lob swap as well, and read 146.7 and 157.0 fF at tt
+    (770 and 470 MHz). With the route it reads 171.7 and 182.0 fF at tt, 165.1 and 167.7 fF at ss_cold
+    and 212.6 and 250.0 fF at ff_hot, against 160 fF (``gm_block``, schematic). The largest part at
+    tt and ss_cold is the transconductor's output capacitance seen through Cc, 102 to 106 fF, which
+    comes mostly from the drains of the wide cascodes (44 and 144 um). At ff_hot the block also draws
+    2.57 mA (1.8 times tt) for hardly any more gm, and its four saturation voltages leave each device
+    only 0.1 to 0.17 V of margin, so ro falls to 5.5 kohm. The first attempt, sizing the input pair
+    for 8.25 mS, made it worse (note 7), and the present sizes are the second. The whole-circuit
+    benches always carried the route in the wire loads, and ``alias`` still gives 30.1 dB at tt
+    against the 30.7 dB that h = 0.99 would give. Narrower cascodes, a smaller Cc, a current limit at
+    the fast corner and a boosted cascode are the candidates, and the rows ``leakage_770`` and
+    ``leakage_470`` stay pending.
 
 Observations not yet acted on
 -----------------------------

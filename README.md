@@ -64,14 +64,15 @@ Rows of the project's own, on the blocks:
 |---|---|---|---|---|---|
 | Rotation table on the sequencer's cells (`sequencer_table`) | 0 wrong samples | 0 | 0 | 0 | sequencer_cells |
 | Transconductance, 770 MHz (`gm_spread`) | 4.8 to 11.2 mS | 7.74 | 5.86 | 8.23 | gm_block |
-| Charge leakage, 770 MHz (`leakage_770`) | at most 160 fF | 146.7 | 140.1 | 187.6 (missed) | gm_block |
-| Charge leakage, 470 MHz (`leakage_470`) | at most 160 fF | 157.0 | 142.7 | 225.0 (missed) | gm_block |
+| Charge leakage, 770 MHz (`leakage_770`) | at most 160 fF | 171.7 (missed) | 165.1 (missed) | 212.6 (missed) | gm_block |
+| Charge leakage, 470 MHz (`leakage_470`) | at most 160 fF | 182.0 (missed) | 167.7 (missed) | 250.0 (missed) | gm_block |
 | lo/lob non-overlap (`lo_gap`) | at least 10 ps | 30.9 | 60.8 | 18.7 | lo_driver_block |
 | Slowest LO edge, 10 to 90% (`lo_edges`) | at most 80 ps | 55.3 | 69.0 | 50.4 | lo_driver_block |
 | vcm impedance, 1 to 10 MHz (`vcm_impedance`) | at most 100 ohm | 37.7 | 39.6 | 39.1 | vcm_block |
 
-The two leakage rows miss at ff_hot, where the transconductor's output resistance falls to 5.5 kohm,
-and stand on the pending list. `alias` and `linearity` run on the analog core with the sequencer's
+The two leakage rows miss at every corner. The transconductor's output capacitance through Cc takes
+most of the 160 fF budget, and at ff_hot its output resistance falls to 5.5 kohm. Both rows stand on
+the pending list, and the alias rejection is still 30.1 dB at tt. `alias` and `linearity` run on the analog core with the sequencer's
 outputs from sources, and `tones` on the whole circuit with the sequencer as standard cells. The
 design notes give the reasons and compare the two.
 
