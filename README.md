@@ -36,7 +36,7 @@ All figures come from one CI run of 2026-12-22 (`.ci/run`, which calls
 `signoff run signoff/mixer.toml`), on the schematic of every block: nothing is drawn or extracted yet,
 and the model does not exist yet. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives
 high) and ff_hot (ff, 1.98 V, 85 C, passives low). The run ended in SIGNOFF OPEN, with every failure
-on the pending list. It took 18.8 minutes on 8 cores, about 95 core-minutes of simulation.
+on the pending list. It took 17.6 minutes on 8 cores and 90 CPU-minutes in all.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
