@@ -3,8 +3,11 @@ Design notes
 
 These notes keep what the schematics cannot say on their own: where the first cut departs from the
 plan, each design failure met on the way with its cause and fix, and the run-time figures that the
-benches are built around. Every figure names the bench and corner that made it, and all of them come
-from the schematic, since nothing is drawn yet.
+benches are built around. All figures come from the schematic, since nothing is drawn yet. A figure
+that names a bench comes from that bench at the corner given. The figures of the transconductor's
+first sizings (the cascodes' gm/gds and notes 1 to 7 below) come from exploratory decks of the block
+alone that were not kept in the project, and only the gm block bench figures of the final sizes can
+be reproduced from it.
 
 Departures from the plan
 ------------------------

@@ -31,10 +31,13 @@ XMPSRC bias_n trip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 a
 XMNBIASC bias_n bias_n nx vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * below the input density, so nx follows the input Vdsat
 XMNBIASI nx trip vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * Start-up
 * The replica and the bias_n branch also hold still with trip at vdd and bias_n near 0 V. About
 * 0.4 uA into bias_n turns the replica's nfet side on from there, a percent of the normal bias.
 XMPSTART bias_n vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* bias_n decoupling
 * about 2 pF of gate, so the cascode gate stays grounded at RF
 XMNDEC vss bias_n vss vss sky130_fd_pr__nfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
