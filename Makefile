@@ -1,11 +1,13 @@
 PYTHON ?= python3
+# The layout scripts need the klayout module, which the machine's $(PYTHON_EXE) has
+PYTHON_EXE ?= python3
 
 LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQUENCER_PORTS = clk8 rst_n int_a0 int_a1 int_a2 int_a3 int_b0 int_b1 int_b2 int_b3 dump_a dump_b rst_a rst_b
 
-.PHONY: all deps sequencer sequencer-bench test tones signoff clean
+.PHONY: all deps sequencer sequencer-bench layout layout-picture test tones signoff clean
 
-all: sequencer
+all: sequencer layout
 
 # Sequencer netlist
 sequencer: build/mixer_sequencer.spice
@@ -19,6 +21,15 @@ build/mixer_sequencer.v: rtl/mixer_sequencer.sv scripts/synth_sequencer.ys build
 
 build/mixer_sequencer.spice: build/mixer_sequencer.v scripts/netlist_to_spice.py
 	$(PYTHON) scripts/netlist_to_spice.py build/mixer_sequencer.v --ports "$(SEQUENCER_PORTS)" -o $@
+
+# Bank layout
+layout: build/gds/mixer_bank.gds
+
+build/gds/mixer_bank.gds: layout/mixer_bank.py
+	$(PYTHON_EXE) layout/mixer_bank.py $@
+
+layout-picture: build/gds/mixer_bank.gds
+	$(PYTHON_EXE) layout/render_png.py build/gds/mixer_bank.gds doc/mixer_bank_layout.png
 
 # Icarus testbench and reset test
 sequencer-bench:

@@ -228,7 +228,24 @@ def linearity(directory):
             "iip3_dbm": pin_dbm + (fund_in - im3_in) / 2}
 
 
-BENCHES = {"tones": tones, "alias": alias, "linearity": linearity}
+def out_bin(path, k=IF_BIN):
+    """Amplitude of bin k of `out` over the last record of one run."""
+    wave = read_wrdata(path)
+    time = wave["time"]
+    level = 0.5 * np.max(column(wave, "ia0", path))
+    instants = read_instants(time, column(wave, "ia0", path), column(wave, "ib0", path), level)
+    lo_frequency(instants)
+    return bin_amplitude(record(time, column(wave, "out", path), instants), k)
+
+
+def bank(directory):
+    """The bank alone, driven by the same tone current in both runs, so the bins compare directly."""
+    wanted = out_bin(os.path.join(directory, "bank_wanted.txt"))
+    aliased = out_bin(os.path.join(directory, "bank_alias.txt"))
+    return {"wanted_mv": wanted * 1e3, "rejection_db": db(wanted / aliased)}
+
+
+BENCHES = {"tones": tones, "alias": alias, "linearity": linearity, "bank": bank}
 
 
 def main(argv=None):

@@ -113,6 +113,19 @@ def test_rejection_is_wanted_less_alias(tmp_path, wanted, aliased):
     assert fft.alias(str(tmp_path))["rejection_db"] == pytest.approx(20 * math.log10(wanted / aliased), abs=0.01)
 
 
+@pytest.mark.parametrize("wanted, aliased", [(0.05, 0.0015), (0.0015, 0.05)])
+def test_bank_rejection_needs_no_source_column(tmp_path, wanted, aliased):
+    wave, _ = synthetic_run(wanted, 0.0, 0.0)
+    del wave["emf"]
+    write(tmp_path / "bank_wanted.txt", wave)
+    wave, _ = synthetic_run(aliased, 0.5, 0.0, offset=1 / 8 + 1 / 256)
+    del wave["emf"]
+    write(tmp_path / "bank_alias.txt", wave)
+    figures = fft.bank(str(tmp_path))
+    assert figures["rejection_db"] == pytest.approx(20 * math.log10(wanted / aliased), abs=0.01)
+    assert figures["wanted_mv"] == pytest.approx(wanted * 1e3, rel=1e-3)
+
+
 def square(time, high_from, high_to):
     phase = time % PERIOD
     return 1.8 * ((phase >= high_from) & (phase < high_to))
