@@ -41,7 +41,7 @@ DIFF_Y = 15.0                 # bottom of every switch diffusion
 SIGNAL_Y = 22.0               # first signal bus
 CONTROLS = ["lo", "lob", "rst_a", "rst_b", "dump_a", "dump_b",
             "sa0", "sa1", "sa2", "sa3", "sb0", "sb1", "sb2", "sb3"]
-SIGNALS = ["vcm", "out", "hist", "cra0", "cra1", "cra2", "cra3", "crb0", "crb1", "crb2", "crb3"]
+SIGNALS = ["cra0", "cra1", "cra2", "cra3", "crb0", "crb1", "crb2", "crb3", "out", "vcm", "hist"]
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -81,9 +81,8 @@ def via2(x, y):
 
 
 def via3(x, y):
-    for dx in (-0.2, 0.2):
-        for dy in (-0.2, 0.2):
-            square("via3", x + dx, y + dy, 0.2)
+    for dy in (-0.2, 0.2):
+        square("via3", x, y + dy, 0.2)
 
 
 def stack_li_to_met3(x, y):
@@ -148,15 +147,15 @@ for column in range(COLUMNS):
             # Top-plate track: units nearer the spine take the slots nearer their column
             slot = 4 - row
             left = column <= 5
-            xt = x - 0.9 - 1.3 * slot if left else x + UNIT + 0.9 + 1.3 * slot
+            xt = x - 0.9 - 1.4 * slot if left else x + UNIT + 0.9 + 1.4 * slot
             plate = x + 1.3 if left else x + UNIT - 1.3
             yc = y + UNIT / 2
-            box("met4", xt + (-0.4 if left else 0.4), yc - 1.0, plate, yc + 1.0)
+            box("met4", xt + (-0.3 if left else 0.3), yc - 1.0, plate, yc + 1.0)
             if half == 0:
-                box("met4", xt - 0.4, yc - 1.0, xt + 0.4, spine_top)
+                box("met4", xt - 0.3, yc - 1.0, xt + 0.3, spine_top)
                 signal_taps[net].append(("via3", xt))
             else:
-                box("met4", xt - 0.4, spine_top, xt + 0.4, yc + 1.0)
+                box("met4", xt - 0.3, spine_top, xt + 0.3, yc + 1.0)
 
     # Bottom plates, one met3 strip per column and half, with the dummy columns crossing the spine
     box("met3", x - 0.5, -0.5, x + UNIT + 0.5, lower_top + 0.5)
