@@ -1,4 +1,4 @@
-Loop gain of the transconductor and the vcm follower
+Loop gain of the transconductor, its bias and the vcm follower
 
 * A bench can't insert a break source inside a cell, so we split each loop at one node and
 * measure the two halves on two copies, each driven through 1 F. That keeps the DC loop closed
@@ -31,6 +31,28 @@ Ctap_fw tap_fw 0 25f
 XSLO_fw tap_fw vdd vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
 XSLOB_fw tap_fw 0 vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
 Cdrive_fw xgm_fw.gate drive 1
+
+* Bias loop of the transconductor, split at trip: trip sets bias_n through XMPSRC and the
+* XMNBIASC/XMNBIASI stack, and bias_n moves trip back through the replica cascode XMNREPC
+Vsrc_bfb src_bfb 0 0
+Rsrc_bfb src_bfb in_bfb 50
+Rterm_bfb in_bfb 0 50
+Xgm_bfb in_bfb tap_bfb vdd 0 mixer_gm
+Cbottom_bfb xgm_bfb.drain 0 9.7f
+Ctap_bfb tap_bfb 0 25f
+XSLO_bfb tap_bfb vdd vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
+XSLOB_bfb tap_bfb 0 vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
+Cdrive_bfb xgm_bfb.bias_n drive 1
+
+Vsrc_bfw src_bfw 0 0
+Rsrc_bfw src_bfw in_bfw 50
+Rterm_bfw in_bfw 0 50
+Xgm_bfw in_bfw tap_bfw vdd 0 mixer_gm
+Cbottom_bfw xgm_bfw.drain 0 9.7f
+Ctap_bfw tap_bfw 0 25f
+XSLO_bfw tap_bfw vdd vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
+XSLOB_bfw tap_bfw 0 vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
+Cdrive_bfw xgm_bfw.trip drive 1
 
 * Bank load on vcm: one group of four Cr through its reset switches, and the route
 .subckt reset_load vcm rst vss
@@ -69,6 +91,7 @@ ac dec 40 100 1e10
 let loop_gm = -(v(xgm_fw.drain) / v(xgm_fw.gate)) * (v(xgm_fb.gate) / v(xgm_fb.drain))
 let loop_vcm = -(v(vcm_fw) / v(xvcm_fw.shunt)) * (v(xvcm_fb.shunt) / v(vcm_fb))
 let loop_vcm_idle = -(v(vcm_ifw) / v(xvcm_ifw.shunt)) * (v(xvcm_ifb.shunt) / v(vcm_ifb))
+let loop_bias = -(v(xgm_bfw.bias_n) / v(xgm_bfw.trip)) * (v(xgm_bfb.trip) / v(xgm_bfb.bias_n))
 
 * Margin at every unity crossing, worst kept
 * A loop that never reaches unity gain, or that starts with the wrong sign, has lost its bias
@@ -107,6 +130,55 @@ foreach name gm vcm vcm_idle
   if margin lt worst
     let worst = margin
   end
+end
+
+* Bias loop
+* Its feedback is weak and may be of either sign, so it may never reach 0 dB. A loop that stays
+* below unity gain at every frequency cannot encircle -1, so with no crossing it is judged by its
+* gain margin instead: at least 6 dB counts as 180 deg, less as 0. A crossing is judged by its
+* phase distance from -1, and positive feedback of unity or more at DC latches, so it gets 0.
+let magnitude = abs(loop_bias)
+let phase = cph(loop_bias) * 180 / pi
+let count = length(magnitude)
+let margin = 1000
+let ugf = 0
+let index = 1
+while index lt count
+  let above_before = magnitude[index - 1] ge 1
+  let above_after = magnitude[index] ge 1
+  if above_before ne above_after
+    let step = (magnitude[index - 1] - 1) / (magnitude[index - 1] - magnitude[index])
+    let crossing_phase = phase[index - 1] + step * (phase[index] - phase[index - 1])
+    let crossing_phase = crossing_phase - 360 * floor((crossing_phase + 180) / 360)
+    if 180 - abs(crossing_phase) lt margin
+      let margin = 180 - abs(crossing_phase)
+      let ugf = frequency[index - 1] * (frequency[index] / frequency[index - 1]) ^ step / 1e6
+    end
+  end
+  let index = index + 1
+end
+let start_phase = phase[0] - 360 * floor((phase[0] + 180) / 360)
+if abs(start_phase) gt 90
+  if magnitude[0] ge 1
+    let margin = 0
+  end
+end
+let peak_db = 20 * log10(vecmax(magnitude))
+let gain_margin = -peak_db
+if margin eq 1000
+  echo "bias loop: no crossing of 0 dB, judged by its gain margin"
+  let margin = 0
+  if gain_margin ge 6
+    let margin = 180
+  end
+end
+let dc_gain = magnitude[0]
+echo "pm_bias_deg = $&margin"
+echo "ugf_bias_mhz = $&ugf"
+echo "dc_loop_gain_bias = $&dc_gain"
+echo "gain_margin_bias_db = $&gain_margin"
+if margin lt worst
+  let worst = margin
 end
 echo "phase_margin_deg = $&worst"
 .endc
