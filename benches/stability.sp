@@ -32,8 +32,8 @@ XSLO_fw tap_fw vdd vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 a
 XSLOB_fw tap_fw 0 vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
 Cdrive_fw xgm_fw.gate drive 1
 
-* Bias loop of the transconductor, split at trip: trip sets bias_n through XMPSRC and the
-* XMNBIASC/XMNBIASI stack, and bias_n moves trip back through the replica cascode XMNREPC
+* Bias loop of the transconductor, split at trip: trip sets bias_n through the XMNBIASC/XMNBIASI
+* stack, and bias_n moves trip back through the replica cascode XMNREPC
 Vsrc_bfb src_bfb 0 0
 Rsrc_bfb src_bfb in_bfb 50
 Rterm_bfb in_bfb 0 50
@@ -53,6 +53,29 @@ Ctap_bfw tap_bfw 0 25f
 XSLO_bfw tap_bfw vdd vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
 XSLOB_bfw tap_bfw 0 vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
 Cdrive_bfw xgm_bfw.trip drive 1
+
+* Reference loop, split at ref_g and ref_p. XMNREFF and XMNREFS close a negative loop at ref_g
+* that this pair leaves whole, and what crosses the pair is the positive path through the
+* XMPREF/XMPREFM mirror, which must stay below unity gain.
+Vsrc_rfb src_rfb 0 0
+Rsrc_rfb src_rfb in_rfb 50
+Rterm_rfb in_rfb 0 50
+Xgm_rfb in_rfb tap_rfb vdd 0 mixer_gm
+Cbottom_rfb xgm_rfb.drain 0 9.7f
+Ctap_rfb tap_rfb 0 25f
+XSLO_rfb tap_rfb vdd vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
+XSLOB_rfb tap_rfb 0 vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
+Cdrive_rfb xgm_rfb.ref_p drive 1
+
+Vsrc_rfw src_rfw 0 0
+Rsrc_rfw src_rfw in_rfw 50
+Rterm_rfw in_rfw 0 50
+Xgm_rfw in_rfw tap_rfw vdd 0 mixer_gm
+Cbottom_rfw xgm_rfw.drain 0 9.7f
+Ctap_rfw tap_rfw 0 25f
+XSLO_rfw tap_rfw vdd vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
+XSLOB_rfw tap_rfw 0 vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
+Cdrive_rfw xgm_rfw.ref_g drive 1
 
 * Bank load on vcm: one group of four Cr through its reset switches, and the route
 .subckt reset_load vcm rst vss
@@ -92,6 +115,7 @@ let loop_gm = -(v(xgm_fw.drain) / v(xgm_fw.gate)) * (v(xgm_fb.gate) / v(xgm_fb.d
 let loop_vcm = -(v(vcm_fw) / v(xvcm_fw.shunt)) * (v(xvcm_fb.shunt) / v(vcm_fb))
 let loop_vcm_idle = -(v(vcm_ifw) / v(xvcm_ifw.shunt)) * (v(xvcm_ifb.shunt) / v(vcm_ifb))
 let loop_bias = -(v(xgm_bfw.bias_n) / v(xgm_bfw.trip)) * (v(xgm_bfb.trip) / v(xgm_bfb.bias_n))
+let loop_ref = -(v(xgm_rfw.ref_p) / v(xgm_rfw.ref_g)) * (v(xgm_rfb.ref_g) / v(xgm_rfb.ref_p))
 
 * Margin at every unity crossing, worst kept
 * A loop that never reaches unity gain, or that starts with the wrong sign, has lost its bias
@@ -132,53 +156,54 @@ foreach name gm vcm vcm_idle
   end
 end
 
-* Bias loop
-* Its feedback is weak and may be of either sign, so it may never reach 0 dB. A loop that stays
-* below unity gain at every frequency cannot encircle -1, so with no crossing it is judged by its
-* gain margin instead: at least 6 dB counts as 180 deg, less as 0. A crossing is judged by its
-* phase distance from -1, and positive feedback of unity or more at DC latches, so it gets 0.
-let magnitude = abs(loop_bias)
-let phase = cph(loop_bias) * 180 / pi
-let count = length(magnitude)
-let margin = 1000
-let ugf = 0
-let index = 1
-while index lt count
-  let above_before = magnitude[index - 1] ge 1
-  let above_after = magnitude[index] ge 1
-  if above_before ne above_after
-    let step = (magnitude[index - 1] - 1) / (magnitude[index - 1] - magnitude[index])
-    let crossing_phase = phase[index - 1] + step * (phase[index] - phase[index - 1])
-    let crossing_phase = crossing_phase - 360 * floor((crossing_phase + 180) / 360)
-    if 180 - abs(crossing_phase) lt margin
-      let margin = 180 - abs(crossing_phase)
-      let ugf = frequency[index - 1] * (frequency[index] / frequency[index - 1]) ^ step / 1e6
+* Bias loops
+* Their feedback is weak and may be of either sign, so they may never reach 0 dB. A loop that
+* stays below unity gain at every frequency cannot encircle -1, so with no crossing it is judged
+* by its gain margin instead: at least 6 dB counts as 180 deg, less as 0. A crossing is judged by
+* its phase distance from -1, and positive feedback of unity or more at DC latches, so it gets 0.
+foreach name bias ref
+  let magnitude = abs(loop_$name)
+  let phase = cph(loop_$name) * 180 / pi
+  let count = length(magnitude)
+  let margin = 1000
+  let ugf = 0
+  let index = 1
+  while index lt count
+    let above_before = magnitude[index - 1] ge 1
+    let above_after = magnitude[index] ge 1
+    if above_before ne above_after
+      let step = (magnitude[index - 1] - 1) / (magnitude[index - 1] - magnitude[index])
+      let crossing_phase = phase[index - 1] + step * (phase[index] - phase[index - 1])
+      let crossing_phase = crossing_phase - 360 * floor((crossing_phase + 180) / 360)
+      if 180 - abs(crossing_phase) lt margin
+        let margin = 180 - abs(crossing_phase)
+        let ugf = frequency[index - 1] * (frequency[index] / frequency[index - 1]) ^ step / 1e6
+      end
+    end
+    let index = index + 1
+  end
+  let start_phase = phase[0] - 360 * floor((phase[0] + 180) / 360)
+  if abs(start_phase) gt 90
+    if magnitude[0] ge 1
+      let margin = 0
     end
   end
-  let index = index + 1
-end
-let start_phase = phase[0] - 360 * floor((phase[0] + 180) / 360)
-if abs(start_phase) gt 90
-  if magnitude[0] ge 1
+  let gain_margin = -20 * log10(vecmax(magnitude))
+  if margin eq 1000
+    echo "$name loop: no crossing of 0 dB, judged by its gain margin"
     let margin = 0
+    if gain_margin ge 6
+      let margin = 180
+    end
   end
-end
-let peak_db = 20 * log10(vecmax(magnitude))
-let gain_margin = -peak_db
-if margin eq 1000
-  echo "bias loop: no crossing of 0 dB, judged by its gain margin"
-  let margin = 0
-  if gain_margin ge 6
-    let margin = 180
+  let dc_gain = magnitude[0]
+  echo "pm_{$name}_deg = $&margin"
+  echo "ugf_{$name}_mhz = $&ugf"
+  echo "dc_loop_gain_$name = $&dc_gain"
+  echo "gain_margin_{$name}_db = $&gain_margin"
+  if margin lt worst
+    let worst = margin
   end
-end
-let dc_gain = magnitude[0]
-echo "pm_bias_deg = $&margin"
-echo "ugf_bias_mhz = $&ugf"
-echo "dc_loop_gain_bias = $&dc_gain"
-echo "gain_margin_bias_db = $&gain_margin"
-if margin lt worst
-  let worst = margin
 end
 echo "phase_margin_deg = $&worst"
 .endc

@@ -14,16 +14,24 @@ Departures from the plan
 
 Transconductor cascodes
    The plan biases both cascodes from the replica branch. The pfet cascode is instead a standard-Vt
-   device (144/0.25) with its gate on ``vss``. Rf holds the drain at the trip point, which leaves the
+   device (64/0.25) with its gate on ``vss``. Rf holds the drain near the input gates, which leaves the
    pfet side only |Vtp| plus one overdrive of headroom, and a biased low-Vt pfet cascode at L = 0.35 um
-   reached a gm/gds of only about 7. The standard-Vt pfet at L = 0.25 um gives 19 to 21, and its own
-   Vsg sets ``mid_p`` about 0.55 V below ``vdd`` at every corner. The nfet cascode keeps a replica bias,
-   a diode stacked on an input-replica nfet, so that ``bias_n`` tracks the input's Vdsat.
+   reached a gm/gds of only about 7. The standard-Vt pfet at L = 0.25 um gives 16 to 31, and its own
+   Vsg sets ``mid_p`` 0.53 V below ``vdd`` at tt (0.32 V at ss_cold, 0.73 V at ff_hot). The nfet
+   cascode keeps a replica bias, a diode stacked on an input-replica nfet, so that ``bias_n`` tracks
+   the input's Vdsat.
 
-Drain level shift
-   A 0.42/7.5 low-Vt pfet (``XMPSH``, gate on ``trip``) feeds a small current into ``gate``. It flows
-   through Rf and sets the drain 0.15 V below the trip point at tt (0.34 V at ff_hot, about 0.02 V at
-   ss_cold), which gives the pfet cascode the headroom that it needs.
+Reference-biased pfet input
+   The plan self-biases the whole inverter through Rf, so its current is whatever the supply leaves
+   over the two thresholds. The input pair of note 10 carried 0.36 mA at ss_cold, 1.24 mA at tt and
+   2.24 mA at ff_hot. The pfet input now has its own 2 pF coupling capacitor (``XCINP``), and its gate
+   is biased through 100 kohm from ``bias_p``, a 32:1 mirror of a current reference (the Vgs of an
+   nfet over a poly resistor, about 20 uA at every corner). Rf sets only the nfet gate, and the nfet
+   sinks whatever the pfet sources. The input pair now carries 0.36, 0.61 and 0.87 mA at ss_cold, tt
+   and ff_hot. What spread is left comes from the mirror, because the input pfet sees 0.3 to 0.7 V of
+   Vsd against the Vsg of its diode. The replica's pfet and ``XMPSRC`` are mirrors of ``bias_p`` as
+   well. The drain now sits at the nfet gate, which gives the pfet cascode enough headroom, so the
+   drain level shift of note 2 (``XMPSH``) is gone.
 
 History reset
    The plan resets Cb and every Cr but not Ch. The bank now has a series pair of 4 um nfets from
@@ -35,9 +43,9 @@ Device units
    Every MOSFET size is written in the kit's um with no suffix (``w=20 l=0.15 ad=2.9 pd=1.16``). The
    bank and the vcm reference first carried SI areas (``ad=2.9p``), which the models' 1 um scale turns
    into no junction at all. The gm block bench always loaded ``tap`` with switches written in um. With
-   the present transconductor and the 25 fF route of the wire loads, it gives C_tap = 151.1 fF and
+   the transconductor of note 10 and the 25 fF route of the wire loads, it gave C_tap = 151.1 fF and
    C_leak = 171.7 fF at 770 MHz and 182.0 fF at 470 MHz (``signoff sim signoff/mixer.toml gm_block
-   --corner tt``, schematic). Note 10 has the rest.
+   --corner tt``, schematic). Notes 10 and 11 have the rest.
 
 Benches without the sequencer
    The plan runs ``alias`` and ``linearity`` on the whole circuit. They run on ``mixer_core``, the
@@ -58,7 +66,8 @@ Design failures
    7.5 mS. The input pair was resized (11/0.15 and 80/0.35) together with notes 2 to 5.
 2. **pfet cascode in triode.** Scaled up with a low-Vt pfet cascode, the block gave 4.6 mS and an ro of
    only 2.5 kohm, because Rf forces the drain to the trip point and the pfet side has no room for a
-   cascode overdrive. The drain level shift above fixed it.
+   cascode overdrive. A drain level shift fixed it, a small current into ``gate`` that set the drain
+   0.15 V below the trip point at tt. Note 11 made it unnecessary.
 3. **Low gm/gds of the low-Vt pfet cascode.** At L = 0.35 um it limited the pfet side to about 9 kohm.
    The standard-Vt pfet at L = 0.25 um with its gate on ``vss`` replaced it.
 4. **ro of 12 kohm at ss_cold with every device saturated.** The ``bias_n`` diode runs at only 35 uA,
@@ -74,8 +83,9 @@ Design failures
 8. **No start-up.** The ``startup`` bench found that the transconductor could rest with no current:
    ``trip`` at 1.75 V holds the bias pfet off, ``bias_n`` stays near 0.2 V, and the replica's nfet side
    never turns on, so ``settle_ns`` read 1e6 at tt and ss_cold. A 0.42/20 pfet with its gate on
-   ``vss`` now feeds about 0.4 uA into ``bias_n``, and the block settles within 2.3 us at every corner.
-   The planted fault ``gm_without_startup`` removes that device again.
+   ``vss`` fed about 0.4 uA into ``bias_n``, and the block settled within 2.3 us at every corner.
+   The same device now starts the current reference of note 11 (see note 14), and the planted fault
+   ``gm_without_startup`` removes it again.
 9. **Gain drop of 0.83 dB at -22 dBm** in ``tones`` at tt and 770 MHz, against 0.10 dB from the
    transconductor, bank and vcm reference driven with ideal clocks. The operating point leaves ``hist``
    floating, and it started at 0.09 V. With no reset of its own, ``hist`` returns to ``vcm`` only
@@ -86,17 +96,64 @@ Design failures
    (``signoff sim signoff/mixer.toml tones --corner tt``, schematic).
 10. **C_leak over its budget.** The gm block bench first left out the 25 fF route between the
     transconductor and the bank, which S_lo and S_lob swap as well, and read 146.7 and 157.0 fF at tt
-    (770 and 470 MHz). With the route it reads 171.7 and 182.0 fF at tt, 165.1 and 167.7 fF at ss_cold
+    (770 and 470 MHz). With the route it read 171.7 and 182.0 fF at tt, 165.1 and 167.7 fF at ss_cold
     and 212.6 and 250.0 fF at ff_hot, against 160 fF (``gm_block``, schematic). The largest part at
-    tt and ss_cold is the transconductor's output capacitance seen through Cc, 102 to 106 fF, which
-    comes mostly from the drains of the wide cascodes (44 and 144 um). At ff_hot the block also draws
-    2.57 mA (1.8 times tt) for hardly any more gm, and its four saturation voltages leave each device
-    only 0.1 to 0.17 V of margin, so ro falls to 5.5 kohm. The first attempt, sizing the input pair
-    for 8.25 mS, made it worse (note 7), and the present sizes are the second. The whole-circuit
-    benches always carried the route in the wire loads, and ``alias`` still gives 30.1 dB at tt
-    against the 30.7 dB that h = 0.99 would give. Narrower cascodes, a smaller Cc, a current limit at
-    the fast corner and a boosted cascode are the candidates, and the rows ``leakage_770`` and
-    ``leakage_470`` stay pending.
+    tt and ss_cold was the transconductor's output capacitance seen through Cc, 102 to 106 fF, which
+    came mostly from the drains of the wide cascodes (44 and 144 um). At ff_hot the block also drew
+    2.57 mA (1.8 times tt) for hardly any more gm, and its four saturation voltages left each device
+    only 0.1 to 0.17 V of margin, so ro fell to 5.5 kohm. The first attempt, sizing the input pair
+    for 8.25 mS, made it worse (note 7), and the sizes above were the second. The whole-circuit
+    benches always carried the route in the wire loads, and ``alias`` gave 30.1 dB at tt against the
+    30.7 dB that h = 0.99 would give. Narrower cascodes, a smaller Cc, a current limit at the fast
+    corner and a boosted cascode were the candidates. Note 11 is the third attempt.
+11. **C_leak, third attempt.** Hand-run decks of the block (the gm block bench with the cell
+    edited, schematic) found three causes. Cf sat on the drain and put 16 fF into the output
+    capacitance through Cx (102.2 fF at tt, 86.5 fF with Cf taken out). The cascodes were sized
+    for 1.24 mA, and their drains gave most of the rest (the 144 um pfet cascode alone carries 34 fF
+    of junction). At ff_hot the self-biased inverter ran at 2.24 mA, where the input nfet had a
+    gm/gds of 2.4 and no device more than 0.15 V of margin. So Cf now hangs on ``rf1``, behind the
+    first 100 kohm of Rf, and the pfet input takes its current from a reference (see Departures from
+    the plan). At the lower current the cascodes shrink to 32 and 64 um, and the input nfet widens
+    to 18 um, with ``XMNBIASI`` and the replica scaled with it, to keep gm near 7.7 mS. Every device
+    of the stack now keeps at least 0.13 V of margin. The gm block bench reads
+    (``signoff sim signoff/mixer.toml gm_block --corner CORNER``, schematic):
+
+    ==================  ======  =======  ======
+    Figure              tt      ss_cold  ff_hot
+    ==================  ======  =======  ======
+    gm_ms               7.66    6.78     8.06
+    cleak_770_ff        112.1   110.2    122.0
+    cleak_470_ff        119.0   114.8    135.5
+    ro_kohm             26.4    38.6     14.4
+    cout_ff             51.0    51.6     52.4
+    idd_ma              0.762   0.476    1.071
+    ==================  ======  =======  ======
+
+    The other short benches give a worst phase margin of 65.2, 55.4 and 85.9 deg (``stability``,
+    the Rf loop in each case), a start-up of 1518, 2206 and 1263 ns (``startup``) and a noise figure
+    estimate of 13.43, 12.91 and 13.92 dB (``noise``), at tt, ss_cold and ff_hot. The rows
+    ``leakage_770`` and ``leakage_470`` are met.
+12. **Series current limit.** A resistor from ``vdd`` to the pfet input's source, with the replica and
+    the bias pfets on the same node and an ideal decoupling capacitor, held ff_hot to 1.3 to 1.5 mA
+    but raised ro only to 9.5 to 11 kohm, and C_leak at 470 MHz stayed at 189 to 199 fF (hand-run
+    deck, schematic). The drop across the limiter takes the headroom that the lower overdrive frees,
+    and since the pfet cascode's gate is on ``vss``, ``mid_p`` did not follow the source down and the
+    input pfet reached the edge of triode. In the nfet source instead, the limiter lifted the gate and
+    the drain with it and put the pfet cascode in triode. Biasing the pfet gate on its own sets the
+    current with no series drop (note 11).
+13. **Reference ringing.** Without ``XMPREFC`` the positive path of the reference, through the
+    ``XMPREF``/``XMPREFM`` mirror, outran the follower ``XMNREFF`` near 250 MHz. The split loop gain
+    crossed 0 dB with 8 to 14 deg of margin, and ``startup`` read 1e6 ns at every corner because the
+    reference oscillated (both decks hand-run with that device removed, schematic). About 1.8 pF of
+    gate on ``ref_p`` keeps that path 17.5 dB or more below unity at every corner
+    (``gain_margin_ref_db`` of ``stability``).
+14. **Start-up hidden by the pfet gate.** With the pfet gate biased straight from the reference's own
+    diode, charging ``XCINP`` at power-up drew current through that diode, the mirror copied it into
+    ``ref_g``, and the reference started with or without ``XMPSTART`` (``startup``, hand-run, schematic).
+    The planted fault ``gm_without_startup`` could not fail. The pfet gate now has a branch of its own
+    (``XMNBIASP``, ``XMPBIAS``). Without ``XMPSTART``, ``startup`` reads 1e6 ns at ss_cold, while at tt
+    (2841 ns) and ff_hot (1268 ns) leakage starts the reference on its own, so the fault is caught at
+    ss_cold (``signoff sim signoff/mixer.toml startup`` on a patched copy, schematic).
 
 Observations not yet acted on
 -----------------------------

@@ -20,7 +20,7 @@ IP.
 
 | Block | File | Contents |
 |---|---|---|
-| `mixer_gm` | spice/mixer_gm.spice | cascoded complementary inverter, low-Vt input pair, Rf self-bias, Cin, Cc |
+| `mixer_gm` | spice/mixer_gm.spice | cascoded complementary inverter, low-Vt input pair, Rf self-bias of the nfet, pfet from a current reference, Cin, Cc |
 | `mixer_lo_driver` | spice/mixer_lo_driver.spice | non-overlapping lo/lob chains and eight integrate-line latches |
 | `mixer_bank` | spice/mixer_bank.spice | S_lo, S_lob, S_int, S_dump, S_rst, Ch = 7 Cr, 8 Cr of 2 pF, Cb = 4 Cr |
 | `mixer_vcm` | spice/mixer_vcm.spice | poly divider, flipped voltage follower, decoupling |
