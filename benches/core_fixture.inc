@@ -1,13 +1,13 @@
 * Analog core with the sequencer's outputs from sources
 * The integrate, dump and reset lines follow the rotation table with the sequencer's clock-to-output
-* at tt (sequencer_cells), so that a transient costs a quarter of the whole circuit's. The sequencer's
-* own timing is judged by tones and sequencer_cells.
+* at tt as tones sees it (0.27 to 0.33 ns), so that a transient costs a quarter of the whole circuit's.
+* The sequencer's own timing is judged by tones and sequencer_cells.
 .include $ROOT/benches/signal_sources.inc
 
 * Rotation
 * clk8 would rise at tclk + k tslot. The sequencer leaves reset at the falling edge after edge 4 and
 * starts A1 at edge 5; dump and reset follow falling edges, half a slot after the integrate lines.
-.param tco=0.6n tslot={8*period} tclk={tlo-0.2n} tcycle={64*period}
+.param tco=0.3n tslot={8*period} tclk={tlo-0.2n} tcycle={64*period}
 .param tfirst={tclk+5*tslot+tco} trun={tclk+4.5*tslot+tco}
 Via0 ia0_src 0 pulse(0 {vdd} {tfirst} {tedge} {tedge} {tslot-tedge} {tcycle})
 Via1 ia1_src 0 pulse(0 {vdd} {tfirst+tslot} {tedge} {tedge} {tslot-tedge} {tcycle})

@@ -3,8 +3,8 @@ Design notes
 
 These notes keep what the schematics cannot say on their own: where the first cut departs from the
 plan, each design failure met on the way with its cause and fix, and the run-time figures that the
-benches are built around. All figures come from the schematic, since nothing is drawn yet. A figure
-that names a bench comes from that bench at the corner given. The figures of the transconductor's
+benches are built around. The figures come from the schematic unless they say that they come from the
+drawn bank, extracted. A figure that names a bench comes from that bench at the corner given. The figures of the transconductor's
 first sizings (the cascodes' gm/gds and notes 1 to 7 below) come from exploratory decks of the block
 alone that were not kept in the project, and only the gm block bench figures of the final sizes can
 be reproduced from it.
@@ -15,7 +15,7 @@ Departures from the plan
 Transconductor cascodes
    The plan biases both cascodes from the replica branch. The pfet cascode is instead a standard-Vt
    device (64/0.25) with its gate on ``vss``. Rf holds the drain near the input gates, which leaves the
-   pfet side only |Vtp| plus one overdrive of headroom, and a biased low-Vt pfet cascode at L = 0.35 um
+   pfet side only ``|Vtp|`` plus one overdrive of headroom, and a biased low-Vt pfet cascode at L = 0.35 um
    reached a gm/gds of only about 7. The standard-Vt pfet at L = 0.25 um gives 16 to 31, and its own
    Vsg sets ``mid_p`` 0.53 V below ``vdd`` at tt (0.32 V at ss_cold, 0.73 V at ff_hot). The nfet
    cascode keeps a replica bias, a diode stacked on an input-replica nfet, so that ``bias_n`` tracks
@@ -50,8 +50,8 @@ Device units
 Benches without the sequencer
    The plan runs ``alias`` and ``linearity`` on the whole circuit. They run on ``mixer_core``, the
    top level without the sequencer, with the integrate, dump and reset lines driven from sources that
-   follow the rotation table with the sequencer's clock-to-output at tt (0.6 ns, from
-   ``sequencer_cells``) through 50 ohm. The sequencer's standard cells cost three quarters of a
+   follow the rotation table with the sequencer's clock-to-output at tt (0.3 ns after ``clk8``, as
+   ``tones`` sees it) through 50 ohm. The sequencer's standard cells cost three quarters of a
    whole-circuit transient (see Run time), and these two benches hold 26 of the 38 transients of a sign-off
    run, so the whole circuit would need about 210 core-minutes against a CI budget of 150. The
    rejection rows name the bank, the transconductor and the LO driver, none of which changes here, and
@@ -154,6 +154,53 @@ Design failures
     (``XMNBIASP``, ``XMPBIAS``). Without ``XMPSTART``, ``startup`` reads 1e6 ns at ss_cold, while at tt
     (2841 ns) and ff_hot (1268 ns) leakage starts the reference on its own, so the fault is caught at
     ss_cold (``signoff sim signoff/mixer.toml startup`` on a patched copy, schematic).
+15. **Integrate lines at the latch closing edge.** Once ``tones`` read the arrival of the integrate
+    lines at their latches, the lines turned out to change -0.07 to 0.00 ns from the closing edge that
+    follows their ``clk8`` edge at tt, and a short whole-circuit transient gave -0.11 to -0.04 ns at
+    ff_hot and 0.02 to 0.13 ns at ss_cold (exploratory deck, not kept, schematic). The sequencer
+    switches its outputs about 0.3 ns after ``clk8``, which is just when the latch enable falls, since
+    ``clk8`` leads ``lo_in`` by 0.2 ns and the enable follows ``lo_in`` by about 0.1 ns. The plan had
+    feared the opposite, a slow sequencer. The rotation still worked (the S_int edges sat at 0.60 of
+    the LO cycle at tt), but a line a few ps earlier or later would have moved its S_int a cycle apart
+    from the others. Each line now passes a delay stage ahead of its latch, a 0.42/0.5 nfet and a
+    0.7/0.5 low-Vt pfet into 3.5 um of MIM and then a small inverter. A first cut with a 2.5/0.5
+    standard pfet left the falling edges 0.19 ns ahead of the rising ones and spread from 0.15 to
+    1.16 ns over the corners. A 0.6 um low-Vt pfet made the falling edge the late one at ss_cold
+    (1.13 ns). With 0.7 um, ``tones`` reads 0.40 to 0.49 ns at tt, 0.85 to 1.04 ns at ss_cold and
+    0.20 to 0.32 ns at ff_hot (schematic), and the S_int edges now fall at 0.58 of the LO cycle at
+    ff_hot instead of 0.92.
+16. **Wide metal too close in the bank.** The first drawn bank had two KLayout DRC errors (m3.3cd):
+    the ``hist`` bus ended 0.2 um from the 16.7 um wide bottom-plate strip of a dummy column where it
+    crosses the switch spine, and metal3 that wide needs 0.4 um. The spine part of both dummy strips is
+    2 um narrower, and the substrate tap and its ``vss`` stacks moved inward.
+17. **hist coupled to the Cr.** The first drawn bank put ``hist`` between Cr buses in the spine, and
+    ran the top-plate tracks 0.8 um wide and 0.5 um apart. The extraction gave 55 fF from ``cra0`` to
+    ``hist`` and 46 fF from ``hist`` to ``out``. ``hist`` now runs on the outer spine bus with only
+    ``vcm`` beside it, and the tracks are 0.6 um wide at a 1.4 um pitch, which gives 31 and 35 fF.
+
+Bank layout
+-----------
+
+``layout/mixer_bank.py`` draws the bank with klayout.db. The 76 MIM units sit in a 10 by 8 core,
+mirrored about both axes, inside a ring of dummies, with a horizontal spine of switches across the
+middle. Every Cr has one unit in each quadrant, so the eight Cr, Ch and Cb share the centre of the
+array as their centroid. The map, with H for Ch, O for Cb, A0 to B3 for the Cr and D for a dummy, is
+the lower-left quadrant in the script. Each Cr's S_int, dump and reset switches sit in the spine
+under a column that holds one of its units, and S_lo and S_lob sit at its left end, so ``tap`` runs
+about 24 um inside the bank. The dummies tie their top plates to the ``vss`` bottom plate and drop
+out of LVS as shorted devices. The bank is about 258 by 251 um.
+
+The extraction (capacitance only) gives 11.9 fF on ``tap`` with its coupling, 3.5 fF of it to ``hist``
+and 3.4 fF to ``vcm``. S_lo and S_lob swap all of it every LO cycle, so the gm block bench now adds it
+to the 25 fF route from the transconductor. Magic also counts the met4 top plate of every MIM unit
+against its met3 bottom plate, straight through the capacitor, at about 84 aF/um2, although the MIM
+model already holds that capacitance. One unit on its own read 21.6 fF from top to bottom plate with a
+full met4 plate and 0.87 fF with a 2 um pad. That adds about 4.4% to every unit (about 605 fF on
+``hist``, 345 fF on ``out`` and 86 fF on each Cr). It keeps the ratios, and it accounts for about
+0.4 dB of the 0.7 dB by which ``bank_alias`` reads the wanted tone lower on the extracted bank than on
+the schematic at tt (51.7 against 55.9 mV, ``signoff run signoff/bank.toml`` and ``signoff sim
+signoff/bank.toml bank_alias --schematic``). We draw the usual full top plate and leave the extraction
+as it is.
 
 Observations not yet acted on
 -----------------------------
@@ -163,10 +210,10 @@ The LO driver's block bench shows the S_int gates making before they break by 10
 ``hist`` is isolated from the transconductor, so the overlap only lets the closing Cr share a little
 more charge with the opening one. Its cost on gain and rejection has not been measured separately.
 
-``tones`` at ff_hot puts the latest S_int edge at 0.92 of the LO cycle after ``lo`` rises, against
-0.61 at tt and 0.68 at ss_cold (``signoff sim signoff/mixer.toml tones --corner ff_hot``, schematic).
-That edge lies near the end of LO-low, close to the next closing edge of the latches. The arrival
-window of the integrate lines is not measured yet and is listed as pending.
+The multi-finger switches give the drain perimeter without the gate edges (``pd=1.16`` for the 20 um
+S_lo), while the kit's models take perimeters with the gate edge (permod = 1), and Magic reads 31.74 um
+for the ``tap`` side of S_lo. The models then clamp the sidewall that is not under the gate to zero,
+which leaves out about 0.1 fF of each such drain. LVS does not compare perimeters.
 
 Run time
 --------

@@ -24,8 +24,9 @@ case, and says where that bench is not built yet.
      - Cascoded complementary inverter, Ch = 7 Cr (a = 0.875), and a leakage budget
        C_leak = C_tap + T/(4 ro) + overlap of at most 160 fF at every corner and both band edges.
      - ``gm_block`` prints ro, C_tap and C_leak at 470 and 770 MHz at every corner (rows
-       ``leakage_770`` and ``leakage_470``); ``alias`` at tt with mismatch. The model bench, which
-       will print h, and the crossing run at ff_hot and 470 MHz are not built yet.
+       ``leakage_770`` and ``leakage_470``), and again at the crossing corners (Crossing corners);
+       ``alias`` with mismatch at 770 and 470 MHz. The model bench, which will print h, is not built
+       yet.
    * - 2
      - blocker
      - With standard-Vt devices the n and p thresholds at ss and -40 C add up to about 1.6 V against a
@@ -92,3 +93,72 @@ case, and says where that bench is not built yet.
      - About 12 dB of gain at tt and 770 MHz, ``vcm`` near 0.35 V, and switches sized for their Ron at
        the ss_cold top of the swing.
      - ``tones`` for the rows ``drop_large`` at every corner and ``drop_large_470``.
+
+Second reading of the plan
+--------------------------
+
+Two more cases came from a later reading of the plan and the specification, again by hand. Both held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 26 26
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 9
+     - major
+     - The plan gave the sequencer a clock-to-output budget of 3 ns. At ss_cold, 2.2 ns less the 0.2 ns
+       lead of ``clk8`` and 0.5 ns of LO driver delay brings the integrate lines to the latches 1.5 ns
+       after ``lo`` rises. That is clean at 770 MHz but lands on a closing edge at 667 MHz, where some
+       S_int gates would move a cycle late or stop part-way. On the first cut the case held the other
+       way round: the lines reached the latches within 0.1 ns of the closing edge at every corner
+       (note 15 of the design notes).
+     - Every integrate-line edge must reach its latch 0.1 to 1.2 ns after the closing edge that
+       follows its ``clk8`` edge, at every corner. A long-channel delay stage ahead of each latch puts
+       the edges 0.20 to 1.04 ns after it from ff_hot to ss_cold.
+     - ``tones`` prints ``int_arrival_early_ns`` and ``int_arrival_late_ns`` at every corner, held by
+       the rows ``int_arrival_early`` and ``int_arrival_late``. ``tones`` at tt and ss_cold with
+       ``flo`` = 667e6 in the crossing runs.
+   * - 10
+     - major
+     - ``rejection`` ran at 770 MHz only, while the leakage term T/(4 ro) grows from 22 to 36 fF at
+       470 MHz for ro = 15 kohm. A bank with 25.1 dB at 770 MHz could fall under 25 dB at 470 MHz with
+       every row met.
+     - The row ``rejection_470``, with the same limit and five mismatch samples at tt and 470 MHz.
+     - ``alias`` at 470 MHz, five samples, in every sign-off run. The first cut already ran it.
+
+First landing
+-------------
+
+The first landing was read as a design review, and the bank and the vcm reference were simulated once
+on their own at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 26 26
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 11
+     - major
+     - Junction areas and perimeters written in SI units (``ad=2.9p``) are scaled by the models' 1 um
+       and become no junction at all. A 20 um S_lo shows 8.6 fF at its drain instead of 11.9 fF, so
+       C_tap and the leakage budget were understated.
+     - Every MOSFET size in the kit's um with no suffix. The bank and the vcm reference were
+       corrected before the first sign-off run.
+     - ``gm_block`` prints C_tap and C_leak at every corner (rows ``leakage_770`` and
+       ``leakage_470``), with the switches in um and the routes that they swap.
+   * - 12
+     - note
+     - The bank with ideal clocks and a 100 uA Norton source of 15 kohm gave 33.0 dB between the wanted
+       and the alias bins at tt and 770 MHz, and the vcm reference sat at 0.349 V with 37 ohm. Both
+       blocks work as planned.
+     - none
+     - ``bank_alias`` of the bank's own configuration holds the drawn bank to 25 dB at every corner
+       (row ``bank_rejection``), and ``vcm_block`` holds the reference (row ``vcm_impedance``).
