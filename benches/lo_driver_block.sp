@@ -3,7 +3,7 @@ LO driver block: lo/lob non-overlap, edges, duty, S_int edge timing and power
 .param flo=770e6
 .param period={1/flo} tedge=50p tdata=100p
 .param tlo=1n tref={tlo+tedge/2}
-.param tstop={tref+74*period}
+.param tstop={tref+76*period}
 .csparam tstop={tstop}
 .csparam period={period}
 .csparam tref={tref}
@@ -18,8 +18,9 @@ Rlo lo_src lo_in 50
 
 * Integrate lines
 * One line per 8-cycle slot, ia0 first in slot 1. Each line moves a fixed delay after the lo_in rising edge that
-* starts its slot, spread from 0.4 ns to 1.2 ns, which spans the sequencer's clock-to-output after clk8.
-.param d0=0.4n d1=0.514n d2=0.629n d3=0.743n d4=0.857n d5=0.971n d6=1.086n d7=1.2n
+* starts its slot, spread from 0 to 0.3 ns. tones sees the sequencer's outputs 0.27 to 0.51 ns after clk8 over
+* the corners, and clk8 leads lo_in by 0.2 ns.
+.param d0=0 d1=0.043n d2=0.086n d3=0.129n d4=0.171n d5=0.214n d6=0.257n d7=0.3n
 Via0 ia0 0 pulse(0 {vdd} {tref+8*period+d0-tdata/2} {tdata} {tdata} {8*period-tdata} 1)
 Via1 ia1 0 pulse(0 {vdd} {tref+16*period+d1-tdata/2} {tdata} {tdata} {8*period-tdata} 1)
 Via2 ia2 0 pulse(0 {vdd} {tref+24*period+d2-tdata/2} {tdata} {tdata} {8*period-tdata} 1)

@@ -10,6 +10,8 @@ set wr_singlescale
 set wr_vecnames
 
 * Wanted tone, small signal
+* The integrate lines are read at their latch inputs (da0 to db3), after the delay stages. The latches
+* close as en falls, which is lo rising as they see it, 0.14 to 0.23 ns ahead of lo at the switches.
 save v(out) v(emf) v(clk8) v(xdut.xcore.xlo.en) v(xdut.ia0) v(xdut.ib0) v(xdut.xcore.xlo.da0) v(xdut.xcore.xlo.da1) v(xdut.xcore.xlo.da2) v(xdut.xcore.xlo.da3) v(xdut.xcore.xlo.db0) v(xdut.xcore.xlo.db1) v(xdut.xcore.xlo.db2) v(xdut.xcore.xlo.db3) v(xdut.xcore.lo) v(xdut.xcore.lob) v(xdut.xcore.sa0) v(xdut.xcore.sa1) v(xdut.xcore.sa2) v(xdut.xcore.sa3) v(xdut.xcore.sb0) v(xdut.xcore.sb1) v(xdut.xcore.sb2) v(xdut.xcore.sb3) i(vsup)
 tran 20p $&tstop 0 20p
 meas tran isup avg i(vsup) from=$&trec to=$&tstop

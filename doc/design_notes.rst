@@ -205,10 +205,16 @@ as it is.
 Observations not yet acted on
 -----------------------------
 
-The LO driver's block bench shows the S_int gates making before they break by 10 to 20 ps at 0.8 V
-(``sint_break_ps`` of ``lo_driver_block`` at tt, ss_cold and ff_hot). The edges fall in LO-low, where
-``hist`` is isolated from the transconductor, so the overlap only lets the closing Cr share a little
-more charge with the opening one. Its cost on gain and rejection has not been measured separately.
+The S_int gates make before they break in LO-low, where ``hist`` is isolated from the
+transconductor, so the overlap only lets the closing Cr share a little charge with the opening one. At
+0.8 V, ``tones`` reads an overlap of up to 14 ps at tt, 25 ps at ff_hot and 69 ps at ss_cold, and
+``lo_driver_block`` up to 4, 12 and 127 ps, its lines being spread over 0.3 ns on purpose (both
+schematic transconductor and LO driver, drawn bank extracted for ``tones``). At tt and ff_hot the
+lines reach the latches while they are closed and leave together when they open. At ss_cold they
+arrive in LO-low, while the latches are open, so the 0.2 ns by which the sequencer's outputs differ
+there reaches the S_int gates. The alias tone costs nothing for it: the ``alias`` deck run once on
+the whole circuit instead of the core gave 31.77 dB at ss_cold and 31.16 dB at tt (exploratory
+deck with ``mixer_fixture.inc``, not kept, one nominal sample each, drawn bank extracted).
 
 The multi-finger switches give the drain perimeter without the gate edges (``pd=1.16`` for the 20 um
 S_lo), while the kit's models take perimeters with the gate edge (permod = 1), and Magic reads 31.74 um
