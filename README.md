@@ -21,14 +21,21 @@ IP.
 | Block | File | Contents |
 |---|---|---|
 | `mixer_gm` | spice/mixer_gm.spice | cascoded complementary inverter, low-Vt input pair, Rf self-bias of the nfet, pfet from a current reference, Cin, Cc |
-| `mixer_lo_driver` | spice/mixer_lo_driver.spice | non-overlapping lo/lob chains and eight integrate-line latches |
-| `mixer_bank` | spice/mixer_bank.spice | S_lo, S_lob, S_int, S_dump, S_rst, Ch = 7 Cr, 8 Cr of 2 pF, Cb = 4 Cr |
+| `mixer_lo_driver` | spice/mixer_lo_driver.spice | non-overlapping lo/lob chains, and eight integrate-line latches behind delay stages |
+| `mixer_bank` | spice/mixer_bank.spice, layout/mixer_bank.py | S_lo, S_lob, S_int, S_dump, S_rst, Ch = 7 Cr, 8 Cr of 2 pF, Cb = 4 Cr; drawn as a common-centroid MIM array |
 | `mixer_vcm` | spice/mixer_vcm.spice | poly divider, flipped voltage follower, decoupling |
 | `mixer_sequencer` | rtl/mixer_sequencer.sv | rotation sequencer, synthesised onto sky130_fd_sc_hd by the build |
-| `mixer` | spice/mixer.spice | top level, with the estimated wire loads in spice/mixer_wires.spice |
+| `mixer` | spice/mixer.spice | top level, with the estimated wire loads between the blocks in spice/mixer_wires.spice |
 
 The top-level ports are `rf_in lo_in clk8 rst_n out vdd vss`. `clk8` is LO/8 (at most 96.25 MHz) and
 rises 0.2 ns ahead of a rising edge of `lo_in`.
+
+The bank is drawn by `layout/mixer_bank.py`, a short klayout.db script that the build runs into
+build/gds/. The 76 MIM units sit in a 10 by 8 core inside a ring of dummies, mirrored about both axes so
+that every Cr has one unit in each quadrant, with a spine of switches across the middle. The bank is
+about 258 by 251 um.
+
+![Drawn bank](doc/mixer_bank_layout.png)
 
 ## Results
 
