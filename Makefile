@@ -43,11 +43,12 @@ deps:
 test: deps sequencer
 	$(PYTHON) -m pytest -q tests
 
-# Main job: the tone bench at the typical corner
-tones: deps sequencer
+# Main job: the tone bench at the typical corner, on the drawn bank
+tones: deps sequencer layout
 	signoff sim signoff/mixer.toml tones --corner tt
 
-signoff: sequencer
+signoff: sequencer layout
+	signoff run signoff/bank.toml
 	signoff run signoff/mixer.toml
 
 clean:

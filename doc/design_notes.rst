@@ -33,6 +33,14 @@ Reference-biased pfet input
    well. The drain now sits at the nfet gate, which gives the pfet cascode enough headroom, so the
    drain level shift of note 2 (``XMPSH``) is gone.
 
+Integrate-line delay
+   The plan sets the arrival of the integrate lines at the latches with the buffering of the lines in
+   the sequencer. The delay sits in the LO driver instead, one long-channel stage ahead of each latch
+   (note 15). The sequencer's cells spread by 2.4 times from ff_hot to ss_cold (a clock-to-output of
+   0.49 to 1.16 ns in ``sequencer_cells``) and a minimum-length inverter into MIM by 2.7 times, against
+   2.0 for the stage at L = 0.5 um (exploratory deck, not kept), so the long channel leaves more of the
+   window as margin. The sequencer also keeps its dozen flops.
+
 History reset
    The plan resets Cb and every Cr but not Ch. The bank now has a series pair of 4 um nfets from
    ``hist`` to ``vcm``, one on ``rst_a`` and one on ``rst_b``. Both lines are high together only while
@@ -234,10 +242,19 @@ sequencer and nothing without it, while device bypass, a looser reltol (2e-3), a
 transients: ``tones`` keeps the whole circuit (12 transients in a sign-off run), and ``alias`` and
 ``linearity`` run on the core (26 transients at about a quarter of the cost).
 
+With the drawn bank extracted, the same transients take longer. Under the full load of a sign-off run
+on 8 cores, one ``tones`` run of three transients took 16 to 17 minutes at 770 MHz and 23.5 minutes
+at 470 MHz, one ``alias`` sample 2.7 minutes at 770 MHz and 4.5 minutes at 470 MHz, and one
+``linearity`` run 2.7 to 5.7 minutes (``signoff sim`` of each, one core a run). The CI run of commit
+3e6c8f2 took 23.5 minutes on 8 cores and 125 CPU-minutes, against 17.6 minutes and 90 CPU-minutes
+with the schematic bank, so on 2 cores it needs about an hour.
+
 The core benches agree with the whole circuit. At tt with the five mismatch samples, ``alias`` on the
 whole circuit gave 30.37 to 30.65 dB at 770 MHz and 29.95 to 30.13 dB at 470 MHz, and on the core 30.09
 to 30.22 dB and 29.74 to 29.82 dB. ``linearity`` at tt gave an IIP3 of +1.44 dBm on the whole circuit
-and +1.39 dBm on the core (``signoff sim`` of each, schematic).
+and +1.39 dBm on the core (``signoff sim`` of each, schematic, with the first transconductor). On the
+present circuits with the drawn bank, the ``alias`` deck on the whole circuit gave 31.16 dB at tt
+(nominal, exploratory copy of the deck) against 31.19 to 31.31 dB on the core with the five samples.
 
 Step limit
    ``tones`` at tt and 770 MHz was run once by hand with a 5 ps step limit on the deck that signoff

@@ -214,13 +214,11 @@ def test_int_arrival_without_line_edges_fails():
 
 def test_tones_without_the_enable_column_fails(tmp_path):
     wave, _ = synthetic_run(0.008, 0.0, 0.008)
+    del wave["en"]
     for name in ("tones_small.txt", "tones_large.txt", "tones_blocked.txt"):
         write(tmp_path / name, wave)
-    del wave["en"]
-    write(tmp_path / "tones_small.txt", wave)
     result = run_script("tones", "--dir", str(tmp_path))
-    assert result.returncode != 0
-    assert "no column 'en'" in result.stderr
+    assert (result.returncode, "no column 'en'" in result.stderr) == (1, True)
 
 
 def test_tones_prints_the_arrival(tmp_path):

@@ -39,49 +39,61 @@ about 258 by 251 um.
 
 ## Results
 
-All figures come from one CI run of 2026-12-22 (`.ci/run`, which calls
-`signoff run signoff/mixer.toml`), on the schematic of every block: nothing is drawn or extracted yet,
-and the model does not exist yet. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives
-high) and ff_hot (ff, 1.98 V, 85 C, passives low). The run ended in SIGNOFF OPEN, with every failure
-on the pending list. It took 17.6 minutes on 8 cores and 90 CPU-minutes in all.
+All figures come from one CI run of 2026-12-22 on commit 3e6c8f2 (`.ci/run` on a clean clone, which
+calls `signoff run` on signoff/bank.toml and signoff/mixer.toml). The bank is simulated from its drawn
+layout, extracted (capacitance only), in every bench of the mixer and in its own bench. The
+transconductor, the LO driver, the vcm reference and the sequencer's standard cells are simulated from
+their schematics. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot
+(ff, 1.98 V, 85 C, passives low). The bank's configuration ended in SIGNOFF PASS and the mixer's in
+SIGNOFF OPEN, with only the rows of the model and the flow, which are not built yet, on the pending
+list. The run took 23.5 minutes on 8 cores and 125 CPU-minutes in all.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Conversion gain, -45 dBm, 770 MHz (`function`, `function_tt`) | at least 6 dB | 10.71 | 7.57 | 11.49 | tones |
-| Conversion gain, -45 dBm, 470 MHz (`function_470`) | at least 6 dB | 14.94 | | | tones |
-| Gain drop at -22 dBm, 770 MHz (`drop_large`) | within 1 dB | 0.07 | 0.05 | 0.11 | tones |
-| Gain drop at -22 dBm, 470 MHz (`drop_large_470`) | within 1 dB | 0.11 | | | tones |
-| Gain drop under a -30 dBm blocker, 770 MHz (`drop_blocked`) | within 1 dB | 0.003 | 0.006 | -0.046 | tones |
-| Gain drop under a -30 dBm blocker, 470 MHz (`drop_blocked_470`) | within 1 dB | 0.012 | | | tones |
-| Alias rejection, 770 MHz, 5 mismatch samples (`rejection`) | at least 25 dB | 30.09 to 30.22 | | | alias, schematic bank |
-| Alias rejection, 470 MHz, 5 mismatch samples (`rejection_470`) | at least 25 dB | 29.74 to 29.82 | | | alias, schematic bank |
-| Supply power, 770 MHz (`power`) | at most 15 mW | 3.81 | | | tones |
+| Conversion gain, -45 dBm, 770 MHz (`function`, `function_tt`) | at least 6 dB | 11.20 | 9.19 | 12.32 | tones |
+| Conversion gain, -45 dBm, 470 MHz (`function_470`) | at least 6 dB | 15.45 | | | tones |
+| Gain drop at -22 dBm, 770 MHz (`drop_large`) | within 1 dB | 0.084 | 0.097 | 0.047 | tones |
+| Gain drop at -22 dBm, 470 MHz (`drop_large_470`) | within 1 dB | 0.051 | | | tones |
+| Gain drop under a -30 dBm blocker, 770 MHz (`drop_blocked`) | within 1 dB | 0.004 | 0.009 | 0.004 | tones |
+| Gain drop under a -30 dBm blocker, 470 MHz (`drop_blocked_470`) | within 1 dB | 0.008 | | | tones |
+| Alias rejection, 770 MHz, 5 mismatch samples (`rejection`) | at least 25 dB | 31.19 to 31.31 | | | alias |
+| Alias rejection, 470 MHz, 5 mismatch samples (`rejection_470`) | at least 25 dB | 30.61 to 30.69 | | | alias |
+| Supply power, 770 MHz (`power`) | at most 15 mW | 2.63 | | | tones |
 | Model against transistors (`model_agreement`) | within 1 dB | pending | | | model (not built) |
-| Worst phase margin (`stability`) | at least 45 deg | 86.2 | 65.3 | 88.7 | stability |
-| Start-up settling (`startup`) | at most 5000 ns | 1973 | 2273 | 1648 | startup |
+| Worst phase margin (`stability`) | at least 45 deg | 65.2 | 55.4 | 85.9 | stability |
+| Start-up settling (`startup`) | at most 5000 ns | 1518 | 2206 | 1263 | startup |
 | Sequencer testbench failures (`sequencer_bench`) | 0 | 0 | | | sequencer |
 | Sequencer outputs unknown after reset (`sequencer_reset`) | 0 | 0 | | | sequencer |
 | Flow slack and routing (`flow_setup`, `flow_hold`, `flow_route`) | at least 0 ns, 0 | pending | | | flow (not built) |
-| IIP3, stretch (`iip3`) | at least -10 dBm | +1.39 | -0.80 | -1.23 | linearity |
-| Noise figure estimate, stretch (`noise_figure`) | at most 16.5 dB | 13.42 | 13.86 | 14.09 | noise |
+| IIP3, stretch (`iip3`) | at least -10 dBm | -0.63 | -3.56 | +0.08 | linearity |
+| Noise figure estimate, stretch (`noise_figure`) | at most 16.5 dB | 13.43 | 12.91 | 13.92 | noise |
 
-Rows of the project's own, on the blocks:
+Rows of the project's own, on the blocks and the timing:
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Rotation table on the sequencer's cells (`sequencer_table`) | 0 wrong samples | 0 | 0 | 0 | sequencer_cells |
-| Transconductance, 770 MHz (`gm_spread`) | 4.8 to 11.2 mS | 7.74 | 5.86 | 8.23 | gm_block |
-| Charge leakage, 770 MHz (`leakage_770`) | at most 160 fF | 171.7 (missed) | 165.1 (missed) | 212.6 (missed) | gm_block |
-| Charge leakage, 470 MHz (`leakage_470`) | at most 160 fF | 182.0 (missed) | 167.7 (missed) | 250.0 (missed) | gm_block |
+| Transconductance, 770 MHz (`gm_spread`) | 4.8 to 11.2 mS | 7.66 | 6.78 | 8.06 | gm_block |
+| Charge leakage, 770 MHz (`leakage_770`) | at most 160 fF | 124.1 | 122.2 | 134.0 | gm_block |
+| Charge leakage, 470 MHz (`leakage_470`) | at most 160 fF | 131.0 | 126.8 | 147.5 | gm_block |
 | lo/lob non-overlap (`lo_gap`) | at least 10 ps | 30.9 | 60.8 | 18.7 | lo_driver_block |
-| Slowest LO edge, 10 to 90% (`lo_edges`) | at most 80 ps | 55.3 | 69.0 | 50.4 | lo_driver_block |
+| Slowest LO edge, 10 to 90% (`lo_edges`) | at most 80 ps | 55.3 | 69.0 | 50.5 | lo_driver_block |
+| Earliest integrate-line arrival at the latches (`int_arrival_early`) | at least 0.1 ns | 0.40 | 0.85 | 0.20 | tones |
+| Latest integrate-line arrival at the latches (`int_arrival_late`) | at most 1.2 ns | 0.49 | 1.04 | 0.32 | tones |
 | vcm impedance, 1 to 10 MHz (`vcm_impedance`) | at most 100 ohm | 37.7 | 39.6 | 39.1 | vcm_block |
+| Bank alone, alias rejection with clean clocks (`bank_rejection`, bank configuration) | at least 25 dB | 30.87 | 30.93 | 30.52 | bank_alias |
 
-The two leakage rows miss at every corner. The transconductor's output capacitance through Cc takes
-most of the 160 fF budget, and at ff_hot its output resistance falls to 5.5 kohm. Both rows stand on
-the pending list, and the alias rejection is still 30.1 dB at tt. `alias` and `linearity` run on the analog core with the sequencer's
-outputs from sources, and `tones` on the whole circuit with the sequencer as standard cells. The
-design notes give the reasons and compare the two.
+The bank's configuration also holds the drawn bank to zero DRC errors in the kit's KLayout deck and
+in Magic, and to an LVS match, and its planted fault (a spare unit wired to `hist`) is caught by LVS.
+The mixer's two planted faults, the transconductor without its start-up device and dump and reset
+registered on the rising edge of `clk8`, are caught by `startup` and `sequencer`.
+
+The integrate-line arrival is taken at the latch inputs, after their delay stages, from the falling
+edge of the latch enable that follows the launching `clk8` edge. That edge closes the latches, and
+`lo` at the switches rises 0.14 to 0.23 ns after it. `alias` and `linearity` run on the analog core
+with the sequencer's outputs from sources, and `tones` on the whole circuit with the sequencer as
+standard cells. The design notes give the reasons and compare the two. The crossing corners, run once
+outside CI, are in their own document (Crossing corners), and every row is met there too.
 
 ## Use
 
@@ -94,14 +106,16 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pend
 On a fresh machine, each of these two commands does all its own set-up:
 
 ```
-make tones      # main job: synthesises the sequencer, then runs the tones bench at tt (770 and 470 MHz)
+make tones      # main job: synthesises the sequencer, draws the bank, then runs tones at tt (770 and 470 MHz)
 make test       # the tests that .ci/run calls: read-out, netlist writer, after building the sequencer
 ```
 
-`.ci/run` installs what it uses, builds everything from source, runs `make test`, then
-`signoff run signoff/mixer.toml`, and prints the pending list, its wall time and the core count.
+`.ci/run` installs what it uses, builds everything from source (the sequencer netlist and the bank's
+GDS), runs `make test`, then `signoff run` on signoff/bank.toml and signoff/mixer.toml, and prints the
+pending list, its wall time and the core count.
 While designing, run one bench at one corner, for example
 `signoff sim signoff/mixer.toml gm_block --corner ss_cold`.
 
-The design notes (doc/design_notes.rst) keep each design failure with its cause and fix, and the
-design review (doc/design_review.rst) the faults found in the plan with the test that covers each.
+In doc/, the design notes keep each design failure with its cause and fix, the design review the
+faults found in the plan and in the first landing with the test that covers each, and the crossing
+corners the runs outside the sign-off corners.
