@@ -116,6 +116,22 @@ def db(ratio):
 
 # Gain of one run
 
+def read_run(path):
+    """One run's waveforms, its read instants, its LO frequency and its record of out."""
+    wave = read_wrdata(path)
+    time = wave["time"]
+    level = 0.5 * np.max(column(wave, "ia0", path))
+    instants = read_instants(time, column(wave, "ia0", path), column(wave, "ib0", path), level)
+    flo = lo_frequency(instants)
+    return wave, instants, flo, record(time, column(wave, "out", path), instants)
+
+
+def source_amplitude(path, wave, instants, frequency):
+    """Available voltage of the source tone at `frequency`, over the record."""
+    start, stop = instants[-READS_PER_RECORD - 1], instants[-1]
+    return 0.5 * tone_amplitude(wave["time"], column(wave, "emf", path), frequency, start, stop)
+
+
 def run_gain(path, tone_offset, k=IF_BIN):
     """Gain (dB) from the available voltage of one tone to bin k of out.
 
@@ -124,16 +140,9 @@ def run_gain(path, tone_offset, k=IF_BIN):
     the LO/256 grid are orthogonal over the record, so a fit at one frequency
     ignores the others.
     """
-    wave = read_wrdata(path)
-    time = wave["time"]
-    level = 0.5 * np.max(column(wave, "ia0", path))
-    instants = read_instants(time, column(wave, "ia0", path), column(wave, "ib0", path), level)
-    flo = lo_frequency(instants)
-    samples = record(time, column(wave, "out", path), instants)
-    out = bin_amplitude(samples, k)
-    start, stop = instants[-READS_PER_RECORD - 1], instants[-1]
-    available = 0.5 * tone_amplitude(time, column(wave, "emf", path), flo * (1 + tone_offset), start, stop)
-    return db(out / available), flo
+    wave, instants, flo, samples = read_run(path)
+    available = source_amplitude(path, wave, instants, flo * (1 + tone_offset))
+    return db(bin_amplitude(samples, k) / available), flo
 
 
 # Timing figures
@@ -245,14 +254,8 @@ def linearity(directory):
     path_large = os.path.join(directory, "linearity_large.txt")
     gain_im, _ = run_gain(path_small, 1 / 256, k=1)
     gain_fund, _ = run_gain(path_small, 2 / 256, k=2)
-    wave = read_wrdata(path_large)
-    time = wave["time"]
-    level = 0.5 * np.max(column(wave, "ia0", path_large))
-    instants = read_instants(time, column(wave, "ia0", path_large), column(wave, "ib0", path_large), level)
-    flo = lo_frequency(instants)
-    samples = record(time, column(wave, "out", path_large), instants)
-    start, stop = instants[-READS_PER_RECORD - 1], instants[-1]
-    available = 0.5 * tone_amplitude(time, column(wave, "emf", path_large), flo * (1 + 2 / 256), start, stop)
+    wave, instants, flo, samples = read_run(path_large)
+    available = source_amplitude(path_large, wave, instants, flo * (1 + 2 / 256))
     pin_dbm = 10 * math.log10(available ** 2 / 100) + 30
     fund_in = db(bin_amplitude(samples, 2)) - gain_fund
     im3_in = db(bin_amplitude(samples, 1)) - gain_im
@@ -260,20 +263,10 @@ def linearity(directory):
             "iip3_dbm": pin_dbm + (fund_in - im3_in) / 2}
 
 
-def out_bin(path, k=IF_BIN):
-    """Amplitude of bin k of `out` over the last record of one run."""
-    wave = read_wrdata(path)
-    time = wave["time"]
-    level = 0.5 * np.max(column(wave, "ia0", path))
-    instants = read_instants(time, column(wave, "ia0", path), column(wave, "ib0", path), level)
-    lo_frequency(instants)
-    return bin_amplitude(record(time, column(wave, "out", path), instants), k)
-
-
 def bank(directory):
     """The bank alone, driven by the same tone current in both runs, so the bins compare directly."""
-    wanted = out_bin(os.path.join(directory, "bank_wanted.txt"))
-    aliased = out_bin(os.path.join(directory, "bank_alias.txt"))
+    wanted = bin_amplitude(read_run(os.path.join(directory, "bank_wanted.txt"))[3], IF_BIN)
+    aliased = bin_amplitude(read_run(os.path.join(directory, "bank_alias.txt"))[3], IF_BIN)
     return {"wanted_mv": wanted * 1e3, "rejection_db": db(wanted / aliased)}
 
 
