@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQUENCER_PORTS = clk8 rst_n int_a0 int_a1 int_a2 int_a3 int_b0 int_b1 int_b2 int_b3 dump_a dump_b rst_a rst_b
 
-.PHONY: all deps sequencer sequencer-bench layout layout-picture test tones signoff clean
+.PHONY: all deps sequencer sequencer-bench flow layout layout-picture test tones signoff clean
 
 all: sequencer layout
 
@@ -34,6 +34,10 @@ layout-picture: build/gds/mixer_bank.gds
 # Icarus testbench and reset test
 sequencer-bench:
 	sh benches/sequencer.sh
+
+# Sequencer placed and routed by the OpenROAD flow, with its slack and route figures
+flow: sequencer
+	sh flow/run.sh build/flow
 
 # Python packages of the read-out and its tests
 deps:
