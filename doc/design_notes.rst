@@ -210,6 +210,93 @@ the schematic at tt (51.7 against 55.9 mV, ``signoff run signoff/bank.toml`` and
 signoff/bank.toml bank_alias --schematic``). We draw the usual full top plate and leave the extraction
 as it is.
 
+Sequencer layout
+----------------
+
+``make flow`` places and routes the sequencer with the stock OpenROAD flow (OpenROAD-flow-scripts
+under ``$FLOW_HOME``, platform sky130hd) into build/flow, and the bench ``flow`` does the same in its
+own folder. ``flow/run.sh`` calls the flow's Makefile with ``flow/config.mk``, then opens the routed
+block once for each Liberty corner with only that corner's library, the committed SDC
+(``flow/constraints.sdc``) and the extracted ``6_final.spef``, and ``flow/flow_figures.py`` prints the
+worst setup and hold slack of the two sessions and the violations that the detailed router left. The
+flow places the netlist of ``scripts/synth_sequencer.ys`` rather than synthesising the RTL again, so
+the layout holds the cells that ``tones`` and ``sequencer_cells`` simulate. The die is 50 by 50 um
+with a 40 um core at 27% utilisation. Its cells are the 14 registers, the or4, nor4 and conb_1 of the
+netlist, and four copies of the clock inverter, one for each falling-edge register, which the flow
+makes in place of the netlist's single clkinv_1.
+
+The flow repairs timing at both corners, with a hold and setup margin of 0.05 ns:
+
+=======  =====================================  ================================================
+Corner   Liberty                                Reason
+=======  =====================================  ================================================
+slow     sky130_fd_sc_hd__ss_n40C_1v60          nearest the specification's slow corner
+                                                (1.62 V, -40 C)
+fast     sky130_fd_sc_hd__ff_n40C_1v95          faster than ff_100C_1v95 (dfrtp_1 clock-to-output
+                                                0.238 against 0.248 ns), so it bounds hold
+=======  =====================================  ================================================
+
+Every delay is derated by 0.95 on the early and 1.05 on the late side, and every output carries
+12 fF (10 fF of route and a gate). ``clk8`` has a period of 10.390 ns (LO/8 at 770 MHz), and
+``rst_n`` is a false path, because it reaches the registers only through the synchroniser. The
+outputs have these windows in ns, measured from the edge of ``clk8`` at the sequencer's port:
+
+======================================  =======  ===========  ========================================
+Outputs                                 Edge     Window       Output delays
+======================================  =======  ===========  ========================================
+``int_a[3:0]``, ``int_b[3:0]``          rising   0.2 to 1.2   -max 10.390 - 1.2 = 9.190, -min -0.2
+``dump_a``, ``dump_b``, ``rst_a``,      falling  0 to 3.0     -max 10.390 - 3.0 = 7.390, -min 0
+``rst_b``
+======================================  =======  ===========  ========================================
+
+The integrate window comes from the latches of the LO driver. ``clk8`` rises 0.2 ns ahead of
+``lo_in``, and each line must reach its latch 0.1 to 1.2 ns after the latch closes (rows
+``int_arrival_early`` and ``int_arrival_late``). Between the two sit the LO driver's delay to the
+latch enable and the delay stage of the line (note 15), which together leave the sequencer 0.2 to
+1.2 ns of clock-to-output. For example, at tt the sequencer's 0.27 to 0.33 ns give arrivals of 0.40 to
+0.49 ns in ``tones``.
+
+``signoff sim signoff/mixer.toml flow`` on commit 919886c gave these figures, which meet the rows
+``flow_setup``, ``flow_hold`` and ``flow_route``:
+
+=======  ===========  ==========  ================================  =============================
+Corner   Setup slack  Hold slack  Integrate lines, clock-to-output  Dump and reset lines
+=======  ===========  ==========  ================================  =============================
+slow     0.254 ns     0.068 ns    0.84 to 0.95 ns (latest)          1.46 to 1.50 ns (latest)
+fast     0.892 ns     0.029 ns    0.23 to 0.27 ns (earliest)        0.25 ns (earliest)
+=======  ===========  ==========  ================================  =============================
+
+The detailed router left no violation. The worst setup path is ``int_a[2]`` at the slow corner, and
+the worst hold path is ``int_b[3]`` at the fast corner, which drives only its port. The hold repair
+found ``int_b[3]`` inside its 0.05 ns margin but inserted nothing (RSZ-0064), because a buffer
+into 12 fF takes longer at the slow corner than the 0.30 ns of setup slack that the line has left
+there after the margin. The run took 60 s of wall time and 72 s of CPU time with ``NUM_CORES`` = 2,
+of which the flow's own steps took 33 s. The flow's ``check_setup`` warns that ``rst_n`` has no
+input delay, which is expected for a false path.
+
+Two settings depart from the stock flow, and each came from a failed attempt:
+
+1. **Stock clock tree.** The tree builder put two levels of clkbuf_8 on ``clk8`` even for 14 sinks.
+   At the slow corner ``int_a[2]`` then arrived at 1.64 ns (0.46 ns of tree, 0.88 ns of dfrtp_1 and
+   0.30 ns of port buffer), a setup slack of -0.436 ns. The repair after the tree resized 29 cells and
+   added two buffers, and gained nothing. ``flow/pre_cts.tcl`` now keeps the tree builder off ``clk8``
+   (``set_cts_config -skip_nets``), as in the benches, where a 50 ohm source drives the port. The
+   clock then reaches the rising-edge registers within 1 ps.
+2. **Port buffers.** Without the tree, the setup slack was 0.073 ns and the hold slack 0.061 ns, but
+   the port buffers put the integrate lines at 1.04 to 1.13 ns at the slow corner, against 0.87 ns
+   for the synthesised netlist without wires. ``tones`` reads the latest arrival at the latches as
+   1.04 of 1.2 ns at ss_cold on that netlist, so the 0.26 ns that the buffers added would probably
+   have cost the row ``int_arrival_late``. With ``DONT_BUFFER_PORTS`` = 1 the registers drive their ports as in the
+   simulated netlist, the lines come at 0.84 to 0.95 ns, and the hold slack at the fast corner falls
+   to the 0.029 ns above.
+
+Three more settings work around known problems of the flow on this machine. The stock repair after
+clock tree synthesis is off (``SKIP_CTS_REPAIR_TIMING``), and ``flow/post_cts.tcl`` sets
+``::clock_tree_built``, reads the SDC again from ``SEQUENCER_SDC`` (the flow unsets ``SDC_FILE`` by
+then), repairs and legalises. The SDC propagates the clock once ``::clock_tree_built`` is set. Every
+legalisation keeps a site clear on each side of a conb_1 (``flow/padding.tcl``), which otherwise can
+break npc.2. The flow's ``make lvs`` fails as installed, so it is not used.
+
 Observations not yet acted on
 -----------------------------
 

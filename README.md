@@ -24,7 +24,7 @@ IP.
 | `mixer_lo_driver` | spice/mixer_lo_driver.spice | non-overlapping lo/lob chains, and eight integrate-line latches behind delay stages |
 | `mixer_bank` | spice/mixer_bank.spice, layout/mixer_bank.py | S_lo, S_lob, S_int, S_dump, S_rst, Ch = 7 Cr, 8 Cr of 2 pF, Cb = 4 Cr; drawn as a common-centroid MIM array |
 | `mixer_vcm` | spice/mixer_vcm.spice | poly divider, flipped voltage follower, decoupling |
-| `mixer_sequencer` | rtl/mixer_sequencer.sv | rotation sequencer, synthesised onto sky130_fd_sc_hd by the build |
+| `mixer_sequencer` | rtl/mixer_sequencer.sv, flow/ | rotation sequencer, synthesised onto sky130_fd_sc_hd by the build, and placed and routed by the OpenROAD flow |
 | `mixer` | spice/mixer.spice | top level, with the estimated wire loads between the blocks in spice/mixer_wires.spice |
 
 The top-level ports are `rf_in lo_in clk8 rst_n out vdd vss`. `clk8` is LO/8 (at most 96.25 MHz) and
@@ -45,7 +45,7 @@ layout, extracted (capacitance only), in every bench of the mixer and in its own
 transconductor, the LO driver, the vcm reference and the sequencer's standard cells are simulated from
 their schematics. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot
 (ff, 1.98 V, 85 C, passives low). The bank's configuration ended in SIGNOFF PASS and the mixer's in
-SIGNOFF OPEN, with only the rows of the model and the flow, which are not built yet, on the pending
+SIGNOFF OPEN, with only the rows of the model and the flow, which were not built then, on the pending
 list. The run took 23.5 minutes on 8 cores and 125 CPU-minutes in all.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
@@ -64,7 +64,7 @@ list. The run took 23.5 minutes on 8 cores and 125 CPU-minutes in all.
 | Start-up settling (`startup`) | at most 5000 ns | 1518 | 2206 | 1263 | startup |
 | Sequencer testbench failures (`sequencer_bench`) | 0 | 0 | | | sequencer |
 | Sequencer outputs unknown after reset (`sequencer_reset`) | 0 | 0 | | | sequencer |
-| Flow slack and routing (`flow_setup`, `flow_hold`, `flow_route`) | at least 0 ns, 0 | pending | | | flow (not built) |
+| Flow slack and routing (`flow_setup`, `flow_hold`, `flow_route`), slow and fast Liberty | at least 0 ns, 0 | 0.254, 0.029, 0 | | | flow |
 | IIP3, stretch (`iip3`) | at least -10 dBm | -0.63 | -3.56 | +0.08 | linearity |
 | Noise figure estimate, stretch (`noise_figure`) | at most 16.5 dB | 13.43 | 12.91 | 13.92 | noise |
 
@@ -83,6 +83,10 @@ Rows of the project's own, on the blocks and the timing:
 | vcm impedance, 1 to 10 MHz (`vcm_impedance`) | at most 100 ohm | 37.7 | 39.6 | 39.1 | vcm_block |
 | Bank alone, alias rejection with clean clocks (`bank_rejection`, bank configuration) | at least 25 dB | 30.87 | 30.93 | 30.52 | bank_alias |
 
+The flow rows came after that run. Their figures (worst setup and hold slack in ns over the slow and
+fast Liberty corners, and the violations left by the router) come from `signoff sim signoff/mixer.toml
+flow` on commit 919886c, and the design notes (Sequencer layout) give them by corner.
+
 The bank's configuration also holds the drawn bank to zero DRC errors in the kit's KLayout deck and
 in Magic, and to an LVS match, and its planted fault (a spare unit wired to `hist`) is caught by LVS.
 The mixer's two planted faults, the transconductor without its start-up device and dump and reset
@@ -98,16 +102,18 @@ outside CI, are in their own document (Crossing corners), and every row is met t
 ## Use
 
 The project needs these tools, which come with the machine and not from a package registry: ngspice,
-Yosys (with read_slang), Icarus Verilog, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off
+Yosys (with read_slang), Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`,
+KLayout, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off
 command that judges every row. The last line that `signoff run` prints is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list
 (signoff/pending), which CI prints.
 
-On a fresh machine, each of these two commands does all its own set-up:
+On a fresh machine, each of these commands does all its own set-up:
 
 ```
 make tones      # main job: synthesises the sequencer, draws the bank, then runs tones at tt (770 and 470 MHz)
-make test       # the tests that .ci/run calls: read-out, netlist writer, after building the sequencer
+make test       # the tests that .ci/run calls: read-out, netlist writer, flow figures, after building the sequencer
+make flow       # places and routes the sequencer into build/flow and prints its slack and route figures (about 1 minute)
 ```
 
 `.ci/run` installs what it uses, builds everything from source (the sequencer netlist and the bank's
