@@ -5,7 +5,8 @@ PYTHON_EXE ?= python3
 LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQUENCER_PORTS = clk8 rst_n int_a0 int_a1 int_a2 int_a3 int_b0 int_b1 int_b2 int_b3 dump_a dump_b rst_a rst_b
 
-.PHONY: all deps sequencer sequencer-bench flow layout layout-picture test tones signoff clean
+.PHONY: all deps sequencer sequencer-bench flow layout layout-picture test tones model
+.PHONY: records records-filter records-blocker signoff clean
 
 all: sequencer layout
 
@@ -50,6 +51,19 @@ test: deps sequencer
 # Main job: the tone bench at the typical corner, on the drawn bank
 tones: deps sequencer layout
 	signoff sim signoff/mixer.toml tones --corner tt
+
+# Model bench at the typical corner
+model: deps sequencer layout
+	signoff sim signoff/mixer.toml model --corner tt
+
+# Long records into doc/records, at the typical corner, four transistor runs at once
+records: records-filter records-blocker
+
+records-filter: deps sequencer layout
+	signoff sim records/mixer_records.toml filter_record --corner tt --out build/records/filter
+
+records-blocker: deps sequencer layout
+	signoff sim records/mixer_records.toml blocker_record --corner tt --out build/records/blocker
 
 signoff: sequencer layout
 	signoff run signoff/bank.toml

@@ -42,11 +42,13 @@ def compile_model(parameters, flo, directory):
 
 
 def run_tones(image, tones, directory, tag="run"):
-    """Run one set of tones, [(bin, available volts), ...]; returns h and the output record."""
+    """Run one set of tones, [(bin, available volts[, phase in degrees]), ...]; returns h and the output record."""
     samples = os.path.join(directory, f"model_{tag}.txt")
     command = ["vvp", "-n", image, f"+tones={len(tones)}", f"+samples={samples}"]
-    for index, (bin_offset, amplitude) in enumerate(tones):
-        command += [f"+bin{index}={bin_offset!r}", f"+amp{index}={amplitude!r}"]
+    for index, tone in enumerate(tones):
+        bin_offset, amplitude = tone[:2]
+        phase = tone[2] if len(tone) > 2 else 0.0
+        command += [f"+bin{index}={bin_offset!r}", f"+amp{index}={amplitude!r}", f"+phase{index}={phase!r}"]
     result = subprocess.run(command, capture_output=True, text=True, cwd=directory)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise ModelError("vvp failed:\n" + result.stdout + result.stderr)
@@ -93,6 +95,22 @@ def gain_db(samples, bin_offset, amplitude):
     if value <= 0:
         raise ModelError("zero output in the tone's bin")
     return 20 * math.log10(value)
+
+
+def response_db(image, bin_offset, amplitude, directory):
+    """Gain of one tone at any offset. A tone that lands on bin 0 or 4 of the record
+    gives a real bin whose size follows its phase, so two runs in quadrature are added."""
+    if output_bin(bin_offset) in (0, BINS_PER_READ // 2):
+        parts = []
+        for phase in (0.0, 90.0):
+            _, samples = run_tones(image, [(bin_offset, amplitude, phase)], directory, f"bin{bin_offset}_{phase:g}")
+            parts.append(bin_amplitude(samples, output_bin(bin_offset)))
+        value = math.hypot(*parts) / amplitude
+        if value <= 0:
+            raise ModelError("zero output in the tone's bin")
+        return 20 * math.log10(value)
+    _, samples = run_tones(image, [(bin_offset, amplitude)], directory, f"bin{bin_offset}")
+    return gain_db(samples, bin_offset, amplitude)
 
 
 def main(argv):

@@ -24,6 +24,7 @@ module tb_mixer_model #(
     localparam real CLOCK_TO_OUTPUT = 0.3;
     localparam int STEPS = 64;
     localparam int MAX_TONES = 4;
+    localparam real PI = 3.14159265358979;
 
     logic lo = 1'b0;
     logic clk8 = 1'b0;
@@ -38,6 +39,7 @@ module tb_mixer_model #(
     int tones;
     real bin [0:MAX_TONES-1];
     real amplitude [0:MAX_TONES-1];
+    real phase [0:MAX_TONES-1];
     string samples_path;
     int samples_file;
 
@@ -87,14 +89,15 @@ module tb_mixer_model #(
     initial #(T_RELEASE) rst_n = 1'b1;
 
     // Source, held at the midpoint of each step
-    // Tone k sits at LO x (1 + bin / 256), with its available voltage as amplitude.
+    // Tone k sits at LO x (1 + bin / 256), with its available voltage as amplitude
+    // and its phase in degrees.
     initial begin
         real t, sum;
         forever begin
             t = ($realtime + 0.5 * PERIOD / STEPS) * 1e-9;
             sum = 0.0;
             for (int k = 0; k < tones; k++)
-                sum += amplitude[k] * $sin(2.0 * 3.14159265358979 * flo * (1.0 + bin[k] / 256.0) * t);
+                sum += amplitude[k] * $sin(2.0 * PI * flo * (1.0 + bin[k] / 256.0) * t + phase[k] * PI / 180.0);
             rf = sum;
             #(PERIOD / STEPS);
         end
@@ -110,11 +113,13 @@ module tb_mixer_model #(
         for (int k = 0; k < MAX_TONES; k++) begin
             bin[k] = 1.0;
             amplitude[k] = 0.0;
+            phase[k] = 0.0;
         end
         for (int k = 0; k < tones; k++) begin
             real value;
             if ($value$plusargs($sformatf("bin%0d=%%f", k), value)) bin[k] = value;
             if ($value$plusargs($sformatf("amp%0d=%%f", k), value)) amplitude[k] = value;
+            if ($value$plusargs($sformatf("phase%0d=%%f", k), value)) phase[k] = value;
         end
         if (!$value$plusargs("samples=%s", samples_path)) samples_path = "model_samples.txt";
         samples_file = $fopen(samples_path, "w");
