@@ -6,7 +6,7 @@ LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_0
 SEQUENCER_PORTS = clk8 rst_n int_a0 int_a1 int_a2 int_a3 int_b0 int_b1 int_b2 int_b3 dump_a dump_b rst_a rst_b
 
 .PHONY: all deps sequencer sequencer-bench flow layout layout-picture test tones model
-.PHONY: records records-filter records-blocker signoff clean
+.PHONY: records records-filter records-blocker datasheet signoff clean
 
 all: sequencer layout
 
@@ -64,6 +64,14 @@ records-filter: deps sequencer layout
 
 records-blocker: deps sequencer layout
 	signoff sim records/mixer_records.toml blocker_record --corner tt --out build/records/blocker
+
+# Datasheet table and plots from a finished sign-off run (make signoff, or .ci/run) and doc/records;
+# RUN names that run in the table, such as RUN="the CI run of commit abc1234"
+SIGNOFF_VALUES ?= build/signoff/mixer/spec/values.csv
+BANK_VALUES ?= build/signoff/bank/spec/values.csv
+datasheet:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check 'matplotlib>=3.7'
+	$(PYTHON) scripts/datasheet.py --values $(SIGNOFF_VALUES) --bank-values $(BANK_VALUES) --run "$(RUN)"
 
 signoff: sequencer layout
 	signoff run signoff/bank.toml

@@ -185,6 +185,15 @@ Design failures
     ran the top-plate tracks 0.8 um wide and 0.5 um apart. The extraction gave 55 fF from ``cra0`` to
     ``hist`` and 46 fF from ``hist`` to ``out``. ``hist`` now runs on the outer spine bus with only
     ``vcm`` beside it, and the tracks are 0.6 um wide at a 1.4 um pitch, which gives 31 and 35 fF.
+18. **Common mode lumped in the first model.** The first real-number model added the charge that
+    S_lob parks on ``vcm`` in one step at each LO edge and reset every Cr to ``vcm`` as it stood at the
+    end of the reset. With the block figures of tt it gave 11.11 dB of gain, 0.09 dB under the
+    transistors, but only 29.90 dB of alias rejection, against 31.19 to 31.31 dB from ``alias`` and
+    30.94 dB from the same model with an ideal ``vcm``. A Cr ended its reset on the LO-rate ripple of
+    ``vcm`` as if it sampled it, and that sample bypasses the sinc. A real Cr settles through its
+    reset switch (Ron Cr about 0.7 ns), which averages the ripple over about one LO cycle. The model
+    now feeds the parked charge into ``vcm`` evenly over each half cycle and lets every Cr follow
+    ``vcm`` through a lag of Ron Cr. At tt this gives 11.15 dB and 31.02 dB.
 
 Bank layout
 -----------
@@ -296,6 +305,71 @@ clock tree synthesis is off (``SKIP_CTS_REPAIR_TIMING``), and ``flow/post_cts.tc
 then), repairs and legalises. The SDC propagates the clock once ``::clock_tree_built`` is set. Every
 legalisation keeps a site clear on each side of a conb_1 (``flow/padding.tcl``), which otherwise can
 break npc.2. The flow's ``make lvs`` fails as installed, so it is not used.
+
+Real-number model
+-----------------
+
+``model/mixer_model.sv`` steps with the LO. At each rising edge of ``lo`` the latched integrate
+lines decide which Cr joins ``hist``, and the tap, which S_lob held at ``vcm`` through the low half,
+shares its charge with ``hist``. At the falling edge the charge that the transconductor delivered
+while ``lo`` was high lands on ``hist``, less the part that ro takes back, and the tap leaves with
+its share. ro sees only half the step at the tap, (v_hist - v_vcm) / 2, because Cc holds the tap's
+mean, which is where the T / (4 ro) of the leakage budget comes from. Every dump settles the common
+mode of four Cr against Cb with Ron Cr Cb / (4 Cr + Cb), and their spread with Ron Cr. The model has
+the nine parameters of the datasheet and no others, and it reads the source in 64 steps a cycle,
+each held at its midpoint.
+
+The bench ``model`` takes the parameters from one AC deck of the blocks at the corner
+(``benches/model_blocks.sp``, a few seconds). gm is the output current per available input volt into
+a node held at ``vcm``, and ro and the transconductor's share of C_tap come from its output
+admittance at the LO. Ch and Cr are the steps in the admittance at ``tap`` of the drawn bank as S_lo
+and then one S_int close, at 1 MHz. Cb is the admittance of ``out`` with every dump open, and Ron is
+four times the real part of the series branch that four dump (or four reset) switches add at
+200 MHz. The reference's impedance at LO/256 and its capacitance at the LO give ``r_vcm`` and
+``c_vcm``. The bench ``model_blocks`` runs the same deck alone and holds the filter ratios a and b
+with the rows ``filter_a`` and ``filter_b``, so that the planted fault of a Ch unit left out is
+caught in seconds rather than by a transient.
+
+``signoff sim signoff/mixer.toml model`` gave these figures (drawn bank extracted, other blocks
+schematic; tt after note 18, ss_cold and ff_hot with the first common-mode model, whose gain differed
+by 0.04 dB at tt):
+
+=================  ========  ========  ========
+Figure             tt        ss_cold   ff_hot
+=================  ========  ========  ========
+gain_error_db      -0.05     +0.03     -0.02
+gain_model_db      11.15     9.24      12.30
+h                  0.9926    0.9935    0.9911
+gm (mS)            7.53      6.67      7.91
+ro (kohm)          26.4      38.6      14.4
+c_tap (fF)         115.8     118.3     114.7
+=================  ========  ========  ========
+
+One corner takes about 100 s of one core, almost all of it the transistor run.
+
+Commutating switches in the model
+   The architecture's design values quote a probe of the first bank with 1 ps clock edges and a
+   100 uA Norton source of 15 kohm, which gave 32.8 dB of alias rejection with MOS S_lo and S_lob,
+   30.9 dB with ideal 35 ohm switches and 31.3 dB from the equations. The model carries the switches
+   through C_tap alone (their junctions and overlaps at ``tap``), so for it MOS switches can only
+   lower h and the rejection. We repeated the probe on this bank with ``bank_alias`` at tt on the
+   schematic, once as it is and once with S_lo and S_lob replaced by ngspice switches of 35 ohm
+   (exploratory configuration, not kept):
+
+   ================================  ===========  ==============  ==========================
+   Clocks                            MOS          Ideal switches  Model (C_tap 40 fF or 0)
+   ================================  ===========  ==============  ==========================
+   10 ps edges, 30 ps gap (bench)    30.93 dB     30.94 dB        31.02 dB, 31.16 dB
+   1 ps edges, no gap                30.82 dB     31.03 dB
+   ================================  ===========  ==============  ==========================
+
+   On this bank the MOS switches cost 0.01 to 0.21 dB against ideal ones, and the model puts the
+   cost of their 40 fF at 0.14 dB, which is the sign and size that the transistors show. The gain
+   of 1.9 dB that the probe reported did not recur, so the model does not explain it, and on this
+   design it is bounded by the 0.2 dB above. The drawn and extracted bank gives 30.87 dB in the
+   same bench, and the whole circuit 31.19 to 31.31 dB in ``alias`` against the model's 31.02 dB, so
+   the model reads the rejection 0.15 dB high on the bank alone and up to 0.3 dB low in the whole
+   circuit.
 
 Observations not yet acted on
 -----------------------------

@@ -5,7 +5,7 @@ The plan was read before any circuit was designed, by reviewers who had no part 
 concrete cases through it by hand: headroom, range, stability and start-up at the worst corner, the
 sequencer's states and the CPU time of the longest run. Each fault below came with its failing case and
 was fixed in the plan before the first circuit. The last column names the bench or run that now shows the
-case, and says where that bench is not built yet.
+case.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +25,8 @@ case, and says where that bench is not built yet.
        C_leak = C_tap + T/(4 ro) + overlap of at most 160 fF at every corner and both band edges.
      - ``gm_block`` prints ro, C_tap and C_leak at 470 and 770 MHz at every corner (rows
        ``leakage_770`` and ``leakage_470``), and again at the crossing corners (Crossing corners);
-       ``alias`` with mismatch at 770 and 470 MHz. The model bench, which will print h, is not built
-       yet.
+       ``alias`` with mismatch at 770 and 470 MHz; ``model`` prints h from its own block runs at every
+       corner.
    * - 2
      - blocker
      - With standard-Vt devices the n and p thresholds at ss and -40 C add up to about 1.6 V against a
@@ -83,8 +83,8 @@ case, and says where that bench is not built yet.
      - The ``vcm`` output impedance is at most 100 ohm from 1 to 10 MHz, with at least 30 pF of
        decoupling, and is back within 3 mV by the end of each reset slot. The model takes the
        impedance from a block simulation.
-     - ``vcm_block`` (row ``vcm_impedance``). The model bench and its row ``model_agreement`` are not
-       built yet.
+     - ``vcm_block`` (row ``vcm_impedance``); ``model`` takes the reference's impedance from its block
+       run at every corner and holds the gain to the transistors' (row ``model_agreement``).
    * - 8
      - minor
      - ``hist`` swings 1.51 times ``out`` at LO/256. With 13 dB of gain or more it leaves vcm +/- 0.3 V at

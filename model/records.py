@@ -22,7 +22,7 @@ WANTED_DBM = -45
 FILTER_BINS = range(0, 97)                      # DC to 3 fs / 8 on the LO / 256 grid
 FILTER_TRANSISTOR_BINS = (1, 2, 3, 33, 34, 66)  # none lands on bin 0 or 4 of the record
 BLOCKER_BIN = 34                                # fs / 8 + LO / 128
-BLOCKER_LEVELS = (-40, -35, -30, -25, -20)
+BLOCKER_LEVELS = (-40, -30, -20, -15, -10, -5)
 BLOCKER_OFFSETS = (10, 18, 34, 66, 130)         # all land on bin 2, clear of the wanted tone
 BLOCKER_OFFSET_DBM = -30
 

@@ -96,3 +96,11 @@ def test_garbled_record_fails(tmp_path):
 @pytest.mark.parametrize("bin_offset, expected", [(1, 1), (2, 2), (33, 1), (34, 2), (7, 1), (4, 4), (8, 0)])
 def test_output_bin(bin_offset, expected):
     assert run_model.output_bin(bin_offset) == expected
+
+
+def test_tone_at_the_lo_reads_the_dc_response(tmp_path):
+    # A tone on bin 0 of the record is read in quadrature; the wanted tone is 8.6 dB below DC
+    image = run_model.compile_model(IDEAL, FLO, str(tmp_path))
+    dc = run_model.response_db(image, 0, 1e-3, str(tmp_path))
+    wanted = run_model.response_db(image, 1, 1e-3, str(tmp_path))
+    assert dc - wanted == pytest.approx(8.6, abs=0.15)

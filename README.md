@@ -26,6 +26,7 @@ IP.
 | `mixer_vcm` | spice/mixer_vcm.spice | poly divider, flipped voltage follower, decoupling |
 | `mixer_sequencer` | rtl/mixer_sequencer.sv, flow/ | rotation sequencer, synthesised onto sky130_fd_sc_hd by the build, and placed and routed by the OpenROAD flow |
 | `mixer` | spice/mixer.spice | top level, with the estimated wire loads between the blocks in spice/mixer_wires.spice |
+| `mixer_model` | model/mixer_model.sv | real-number model of the transconductor and the bank, for Icarus |
 
 The top-level ports are `rf_in lo_in clk8 rst_n out vdd vss`. `clk8` is LO/8 (at most 96.25 MHz) and
 rises 0.2 ns ahead of a rising edge of `lo_in`.
@@ -114,6 +115,9 @@ On a fresh machine, each of these commands does all its own set-up:
 make tones      # main job: synthesises the sequencer, draws the bank, then runs tones at tt (770 and 470 MHz)
 make test       # the tests that .ci/run calls: read-out, netlist writer, flow figures, after building the sequencer
 make flow       # places and routes the sequencer into build/flow and prints its slack and route figures (about 1 minute)
+make model      # the model against one transistor run, with the model's parameters from block runs, at tt
+make records    # long records into doc/records: the filter response and the blocker sweeps (about 10 minutes, 4 cores)
+make datasheet RUN="..."   # the datasheet's table and plots, from a finished sign-off run in build/signoff and doc/records
 ```
 
 `.ci/run` installs what it uses, builds everything from source (the sequencer netlist and the bank's
@@ -122,6 +126,7 @@ pending list, its wall time and the core count.
 While designing, run one bench at one corner, for example
 `signoff sim signoff/mixer.toml gm_block --corner ss_cold`.
 
-In doc/, the design notes keep each design failure with its cause and fix, the design review the
-faults found in the plan and in the first landing with the test that covers each, and the crossing
-corners the runs outside the sign-off corners.
+In doc/, the datasheet describes the mixer for its users with every row at every corner, the design
+notes keep each design failure with its cause and fix, the design review the faults found in the plan
+and in the first landing with the test that covers each, and the crossing corners the runs outside the
+sign-off corners. doc/records holds the long records, each with the command that made it.
