@@ -330,22 +330,22 @@ four times the real part of the series branch that four dump (or four reset) swi
 with the rows ``filter_a`` and ``filter_b``, so that the planted fault of a Ch unit left out is
 caught in seconds rather than by a transient.
 
-``signoff sim signoff/mixer.toml model`` gave these figures (drawn bank extracted, other blocks
-schematic; tt after note 18, ss_cold and ff_hot with the first common-mode model, whose gain differed
-by 0.04 dB at tt):
+The CI run of commit 82d17a6 gave these figures from ``model`` (drawn bank extracted, other blocks
+schematic):
 
 =================  ========  ========  ========
 Figure             tt        ss_cold   ff_hot
 =================  ========  ========  ========
-gain_error_db      -0.05     +0.03     -0.02
-gain_model_db      11.15     9.24      12.30
+gain_error_db      -0.05     +0.07     +0.02
+gain_model_db      11.15     9.28      12.34
+rejection_model    31.02     31.46     30.62
 h                  0.9926    0.9935    0.9911
 gm (mS)            7.53      6.67      7.91
 ro (kohm)          26.4      38.6      14.4
 c_tap (fF)         115.8     118.3     114.7
 =================  ========  ========  ========
 
-One corner takes about 100 s of one core, almost all of it the transistor run.
+One corner takes about 100 s of one core when run alone, almost all of it the transistor run.
 
 Commutating switches in the model
    The architecture's design values quote a probe of the first bank with 1 ps clock edges and a

@@ -1,12 +1,9 @@
-// Real-number model of the transconductor and the rotating capacitor bank.
-// Every LO cycle the transconductor current charges hist (Ch with the
-// integrating Cr) while lo is high and is parked on vcm while lo is low. The
-// tap capacitance and the output resistance take back a little of the charge
-// on hist each cycle, which sets the leakage factor h. The four Cr of a bank
-// settle onto Cb through their dump switches and then onto vcm through their
-// reset switches, and vcm itself moves with the charge that it takes. All
-// voltages are deviations from the nominal vcm, in volts, and all times are in
-// seconds.
+// Real-number model of the transconductor and the rotating capacitor bank. Each LO
+// cycle the transconductor's charge lands on hist (Ch and the integrating Cr) while
+// lo is high and on vcm while it is low, and the tap capacitance and the output
+// resistance take a little of hist's charge back, which sets h. Dumps and resets
+// settle the Cr onto Cb and onto vcm through their switches. Voltages are deviations
+// from the nominal vcm in volts, and times are in seconds.
 
 `timescale 1ns/1fs
 

@@ -24,9 +24,9 @@ VIEWS = {
     "gm_block": "schematic",
     "lo_driver_block": "schematic",
     "vcm_block": "schematic",
-    "sequencer": "RTL in Icarus",
+    "sequencer": "RTL in Icarus, no corner",
     "sequencer_cells": "standard-cell transistors",
-    "flow": "routed layout, OpenROAD",
+    "flow": "routed layout, worst of the slow and fast Liberty corners",
     "bank_alias": "extracted layout",
 }
 

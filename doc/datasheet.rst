@@ -1,0 +1,168 @@
+I-path charge-domain sampling mixer
+===================================
+
+The mixer converts the UHF input of a one-segment ISDB-T tuner, 470 to 770 MHz, to a low IF in the
+charge domain, in SKY130 on the kit's 1.8 V devices. A cascoded inverter transconductor turns the RF
+voltage into a current. The LO steers that current onto a history capacitor Ch for half of every
+cycle, and eight rotating capacitors Cr share its charge in turn, each for 8 LO cycles. Every 32 LO
+cycles one group of four Cr is dumped onto the buffer capacitor Cb, whose voltage is the output at
+fs/32. The filters follow from capacitor ratios and the clock alone. The Q path is a copy of this one
+and is not part of the block.
+
+Ports
+-----
+
+==========  =========  ==================================================================
+Port        Direction  Function
+==========  =========  ==================================================================
+``rf_in``   input      RF input, AC coupled, to be driven from 50 ohm and terminated in 50 ohm
+``lo_in``   input      LO, CMOS square wave, 470 to 770 MHz, 50% duty
+``clk8``    input      LO/8, CMOS, at most 96.25 MHz, rising 0.2 ns ahead of a rising ``lo_in``
+``rst_n``   input      active-low reset of the rotation, asynchronous
+``out``     output     IF output, the voltage on Cb, valid at the start of slots 0 and 4
+``vdd``     supply     1.62 to 1.98 V
+``vss``     supply     ground, also the bottom plate of every capacitor
+==========  =========  ==================================================================
+
+``out`` is meant to drive the input of the IF stage that follows, about 100 fF. It sits near the bank
+common mode of about 0.35 V, which the block makes itself.
+
+Operation
+---------
+
+While ``rst_n`` is low, every dump and reset switch is closed and every integrate switch is open, so
+Cb and all eight Cr sit at the bank common mode. After ``rst_n`` rises, the sequencer waits two
+``clk8`` edges and then starts the rotation at A1. One ``clk8`` period is a slot of 8 LO cycles, and
+the eight Cr integrate in the order A1 to A4, B1 to B4. While one bank of four integrates, the other
+dumps onto Cb for one slot, from the middle of its first idle slot, and resets onto the common mode
+for one slot, from the middle of its third.
+
+=========  ====  ====  ====  ====  ====  ====  ====  ====
+Slot       0     1     2     3     4     5     6     7
+=========  ====  ====  ====  ====  ====  ====  ====  ====
+Integrate  A1    A2    A3    A4    B1    B2    B3    B4
+Bank A                             dump  dump  reset reset
+Bank B     dump  dump  reset reset
+=========  ====  ====  ====  ====  ====  ====  ====  ====
+
+The dump and reset columns mark the slots that each phase overlaps, from the middle of the first to
+the middle of the second. Cb holds one output sample from the end of each dump to the start of the
+next, so ``out`` is read at the start of slots 0 and 4, once every 32 LO cycles. The first samples
+after reset carry the settling of the two IIR stages, about 35 windows (280 LO cycles) to 1%.
+
+The integrate lines change on the rising edge of ``clk8`` and reach the integrate switches through
+latches in the LO driver that are open only while ``lo`` is low. Each line must reach its latch 0.1 to
+1.2 ns after the latch closes, which keeps it clear of every closing edge from 470 to 770 MHz. This
+is what the 0.2 ns lead of ``clk8`` on ``lo_in`` is for.
+
+Transfer function
+-----------------
+
+Each Cr integrates 8 LO samples of the transconductor's charge while sharing it with Ch, which gives
+a sinc with its first null at fs/8 and a first IIR set by a = Ch / (Ch + Cr) = 0.875. The dump of four
+Cr onto Cb adds a four-tap FIR and a second IIR set by b = Cb / (4 Cr + Cb) = 0.5. With Cr = 2 pF
+(Ch = 14 pF, Cb = 8 pF), the small-signal conversion gain, from the available voltage of the source
+to the tone at ``out``, is
+
+   G = 8 gm T / (pi Cr) x 0.37 x Lk
+
+where T is the LO period and Lk the loss to charge leakage. Leakage takes a fraction 1 - h of the
+charge on ``hist`` every LO cycle, with 1 - h = (C_tap + T / (4 ro)) / (Ch + Cr). C_tap is the
+capacitance that the LO switches swap between ``hist`` and the common mode, and ro the
+transconductor's output resistance. In this design h is 0.991 to 0.993 at 770 MHz over the corners.
+At tt the model puts its cost at 1.4 dB of gain and 0.9 dB of alias rejection, against the same bank
+with no leakage.
+
+The wanted tone sits LO/256 above the LO. A tone at LO + fs/8 + LO/256 aliases onto it, and the
+filter holds it about 31 dB below the wanted tone. A blocker at LO + fs/8 + LO/128 lands on the next
+IF bin, about 35 dB below.
+
+.. figure:: filter_response.png
+
+   Response to a -45 dBm tone at LO + k x LO/256, against the wanted tone (k = 1), at tt and
+   770 MHz. The line is the real-number model with its parameters from the block runs at tt, and
+   the points are transistor runs of the analog core with the drawn bank extracted (``make
+   records-filter``, record in doc/records/filter_response.txt).
+
+Electrical characteristics
+--------------------------
+
+The conditions are those of the specification. The input is driven from a 50 ohm source across a
+50 ohm termination, levels are available power, the wanted tone sits at LO + LO/256, and ``out`` is
+loaded with 100 fF of MIM. Gains are in dB from the available voltage of the source to the tone at
+``out``. Drops are the small-signal gain less the gain under test. The corners are tt (1.8 V, 27 C),
+ss_cold (slow devices, 1.62 V, -40 C, passives high) and ff_hot (fast devices, 1.98 V, 85 C, passives
+low), with a 770 MHz LO unless a row says otherwise. No row uses trim. The bank is simulated from its
+drawn layout, extracted (capacitance only), wherever it takes part, and every other block from its
+schematic with junction areas and estimated wire loads. The model row compares the real-number
+model with the transistors at each corner.
+
+.. include:: datasheet_results.rst
+
+The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices make
+no noise in a transient. It adds the output noise of the transconductor into the bank from .noise to
+the sampled kT/C noise of Cr and Cb.
+
+.. figure:: gain_corners.png
+
+   Small-signal conversion gain at 770 MHz over the corners (bars, ``tones``) and the model's gain
+   (points, the bars plus the ``gain_error_db`` of ``model``), from the run named above the table.
+   The model bench compares the model with its own transistor run of the analog core, which gives
+   the gain of ``tones`` within 0.02 dB at every corner.
+
+.. figure:: blocker_sweep.png
+
+   Gain drop of a -45 dBm wanted tone against the level of a blocker at LO + fs/8 + LO/128 (left),
+   and against the offset of a -30 dBm blocker (right), at tt and 770 MHz. Transistor runs of the
+   analog core with the drawn bank extracted (``make records-blocker``, record in
+   doc/records/blocker_sweep.txt). The model is linear, so it gives each blocker's filtering but no
+   drop.
+
+Layout
+------
+
+The bank is drawn by ``layout/mixer_bank.py`` (klayout.db) as a common-centroid array of 76 MIM units
+of 0.5 pF in a 10 by 8 core, mirrored about both axes so that every Cr has one unit in each quadrant,
+inside a ring of dummies. The switches sit in a spine across the middle, with S_lo and S_lob at its
+left end. The bank is about 258 by 251 um, clean in the kit's KLayout DRC deck and in Magic, and
+matches its schematic in LVS. The sequencer is placed and routed by the stock OpenROAD flow in a
+50 by 50 um block (``make flow``).
+
+.. figure:: mixer_bank_layout.png
+
+   The drawn bank (``make layout-picture``, ``layout/render_png.py``), with the kit's layer colours.
+
+Real-number model
+-----------------
+
+``model/mixer_model.sv`` is a real-number SystemVerilog model of the transconductor and the bank,
+which runs in Icarus with the sequencer's RTL for the rotation (``model/tb_mixer_model.sv``,
+driven by ``model/run_model.py``). It steps with the LO. While ``lo`` is high the transconductor's
+charge lands on ``hist`` (Ch and the integrating Cr), less what ro takes back through Cc, and the tap
+capacitance returns a little of it to the common mode every cycle. While ``lo`` is low the charge is
+parked on the common mode, whose own impedance the model carries. Each dump settles the four Cr onto
+Cb through the dump switches' Ron, and each reset settles them onto the common mode.
+
+The table gives the parameters that ``model`` took at tt in the run named above the results table.
+
+==========  ==================================================  ==================
+Parameter   Meaning                                             tt, 770 MHz
+==========  ==================================================  ==================
+``gm``      output current per available input volt, at the LO  7.53 mS
+``ro``      output resistance seen at ``tap``, with Rf           26.4 kohm
+``ron``     one dump or reset switch at the common mode          344 ohm
+``c_tap``   capacitance that S_lo and S_lob swap every cycle     116 fF
+``c_h``     everything on ``hist`` but the Cr                    15.13 pF
+``c_r``     one Cr with its node                                 2.161 pF
+``c_b``     everything on ``out``, IF stage included              8.79 pF
+``r_vcm``   common-mode reference at IF                          37.1 ohm
+``c_vcm``   common-mode decoupling, at the LO                    30.4 pF
+==========  ==================================================  ==================
+
+The bench ``model`` takes every parameter from short AC runs of the blocks at the corner
+(``benches/model_blocks.sp``), on the drawn bank extracted, and compares the model's small-signal gain
+with one transistor run of the analog core. The two agree within 0.08 dB at every corner. With ideal
+parameters the model gives the design values of the filter (31.3 dB of alias rejection, 34.7 dB on
+the blocker's bin, and the wanted tone 8.6 dB under DC), and its tests in ``tests/test_mixer_model.py``
+hold it to them. Its alias rejection reads 30.6 to 31.5 dB over the corners in the same run, and the
+design notes compare it with the transistors and with the commutating switches of the bank.

@@ -40,65 +40,40 @@ about 258 by 251 um.
 
 ## Results
 
-All figures come from one CI run of 2026-12-22 on commit 3e6c8f2 (`.ci/run` on a clean clone, which
-calls `signoff run` on signoff/bank.toml and signoff/mixer.toml). The bank is simulated from its drawn
-layout, extracted (capacitance only), in every bench of the mixer and in its own bench. The
-transconductor, the LO driver, the vcm reference and the sequencer's standard cells are simulated from
-their schematics. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot
-(ff, 1.98 V, 85 C, passives low). The bank's configuration ended in SIGNOFF PASS and the mixer's in
-SIGNOFF OPEN, with only the rows of the model and the flow, which were not built then, on the pending
-list. The run took 23.5 minutes on 8 cores and 125 CPU-minutes in all.
+The datasheet (doc/datasheet.rst) gives every row at every corner, with its view, and the plots of
+the filter response, the blocker sweep and the gain over the corners. Its figures come from one CI
+run on 2026-12-23 of commit 82d17a6 (`.ci/run` on a clean clone, which calls `signoff run` on
+signoff/bank.toml and signoff/mixer.toml). Both configurations ended in SIGNOFF PASS. The pending
+list then held only the datasheet itself, which was filled from that run. The run took 21.6 minutes on 8 cores and 120 CPU-minutes in all.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Conversion gain, -45 dBm, 770 MHz (`function`, `function_tt`) | at least 6 dB | 11.20 | 9.19 | 12.32 | tones |
-| Conversion gain, -45 dBm, 470 MHz (`function_470`) | at least 6 dB | 15.45 | | | tones |
-| Gain drop at -22 dBm, 770 MHz (`drop_large`) | within 1 dB | 0.084 | 0.097 | 0.047 | tones |
-| Gain drop at -22 dBm, 470 MHz (`drop_large_470`) | within 1 dB | 0.051 | | | tones |
-| Gain drop under a -30 dBm blocker, 770 MHz (`drop_blocked`) | within 1 dB | 0.004 | 0.009 | 0.004 | tones |
-| Gain drop under a -30 dBm blocker, 470 MHz (`drop_blocked_470`) | within 1 dB | 0.008 | | | tones |
-| Alias rejection, 770 MHz, 5 mismatch samples (`rejection`) | at least 25 dB | 31.19 to 31.31 | | | alias |
-| Alias rejection, 470 MHz, 5 mismatch samples (`rejection_470`) | at least 25 dB | 30.61 to 30.69 | | | alias |
-| Supply power, 770 MHz (`power`) | at most 15 mW | 2.63 | | | tones |
-| Model against transistors (`model_agreement`) | within 1 dB | pending | | | model (not built) |
-| Worst phase margin (`stability`) | at least 45 deg | 65.2 | 55.4 | 85.9 | stability |
-| Start-up settling (`startup`) | at most 5000 ns | 1518 | 2206 | 1263 | startup |
-| Sequencer testbench failures (`sequencer_bench`) | 0 | 0 | | | sequencer |
-| Sequencer outputs unknown after reset (`sequencer_reset`) | 0 | 0 | | | sequencer |
-| Flow slack and routing (`flow_setup`, `flow_hold`, `flow_route`), slow and fast Liberty | at least 0 ns, 0 | 0.254, 0.029, 0 | | | flow |
-| IIP3, stretch (`iip3`) | at least -10 dBm | -0.63 | -3.56 | +0.08 | linearity |
-| Noise figure estimate, stretch (`noise_figure`) | at most 16.5 dB | 13.43 | 12.91 | 13.92 | noise |
+The bank is simulated from its drawn layout, extracted (capacitance only), in every bench of the
+mixer that uses it and in its own bench. The transconductor, the LO driver, the vcm reference and
+the sequencer's standard cells are simulated from their schematics. Corners are tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low).
 
-Rows of the project's own, on the blocks and the timing:
-
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Rotation table on the sequencer's cells (`sequencer_table`) | 0 wrong samples | 0 | 0 | 0 | sequencer_cells |
-| Transconductance, 770 MHz (`gm_spread`) | 4.8 to 11.2 mS | 7.66 | 6.78 | 8.06 | gm_block |
-| Charge leakage, 770 MHz (`leakage_770`) | at most 160 fF | 124.1 | 122.2 | 134.0 | gm_block |
-| Charge leakage, 470 MHz (`leakage_470`) | at most 160 fF | 131.0 | 126.8 | 147.5 | gm_block |
-| lo/lob non-overlap (`lo_gap`) | at least 10 ps | 30.9 | 60.8 | 18.7 | lo_driver_block |
-| Slowest LO edge, 10 to 90% (`lo_edges`) | at most 80 ps | 55.3 | 69.0 | 50.5 | lo_driver_block |
-| Earliest integrate-line arrival at the latches (`int_arrival_early`) | at least 0.1 ns | 0.40 | 0.85 | 0.20 | tones |
-| Latest integrate-line arrival at the latches (`int_arrival_late`) | at most 1.2 ns | 0.49 | 1.04 | 0.32 | tones |
-| vcm impedance, 1 to 10 MHz (`vcm_impedance`) | at most 100 ohm | 37.7 | 39.6 | 39.1 | vcm_block |
-| Bank alone, alias rejection with clean clocks (`bank_rejection`, bank configuration) | at least 25 dB | 30.87 | 30.93 | 30.52 | bank_alias |
-
-The flow rows came after that run. Their figures (worst setup and hold slack in ns over the slow and
-fast Liberty corners, and the violations left by the router) come from `signoff sim signoff/mixer.toml
-flow` on commit 919886c, and the design notes (Sequencer layout) give them by corner.
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Conversion gain, -45 dBm, 770 MHz | at least 6 dB | 11.20 | 9.19 | 12.32 |
+| Conversion gain, -45 dBm, 470 MHz | at least 6 dB | 15.45 | | |
+| Worst gain drop (-22 dBm, or -30 dBm blocker), 770 and 470 MHz | within 1 dB | 0.084 | 0.097 | 0.047 |
+| Alias rejection, 5 mismatch samples, 770 / 470 MHz | at least 25 dB | 31.19 / 30.61 | | |
+| Supply power, 770 MHz | at most 15 mW | 2.63 | | |
+| Model less transistors, gain | within 1 dB | -0.05 | +0.07 | +0.02 |
+| Sequencer flow, setup / hold slack (slow and fast Liberty), route violations | at least 0 ns, 0 | 0.254 / 0.029 ns, 0 | | |
+| IIP3, stretch | at least -10 dBm | -0.63 | -3.56 | +0.08 |
+| Noise figure estimate, stretch | at most 16.5 dB | 13.43 | 12.91 | 13.92 |
 
 The bank's configuration also holds the drawn bank to zero DRC errors in the kit's KLayout deck and
 in Magic, and to an LVS match, and its planted fault (a spare unit wired to `hist`) is caught by LVS.
-The mixer's two planted faults, the transconductor without its start-up device and dump and reset
-registered on the rising edge of `clk8`, are caught by `startup` and `sequencer`.
+The mixer's three planted faults are caught as well: the transconductor without its start-up device
+by `startup`, a Ch unit left out of the bank (schematic and layout alike, so LVS matches) by the
+filter ratio a of `model_blocks`, and dump and reset registered on the rising edge of `clk8` by
+`sequencer`.
 
-The integrate-line arrival is taken at the latch inputs, after their delay stages, from the falling
-edge of the latch enable that follows the launching `clk8` edge. That edge closes the latches, and
-`lo` at the switches rises 0.14 to 0.23 ns after it. `alias` and `linearity` run on the analog core
-with the sequencer's outputs from sources, and `tones` on the whole circuit with the sequencer as
-standard cells. The design notes give the reasons and compare the two. The crossing corners, run once
-outside CI, are in their own document (Crossing corners), and every row is met there too.
+`alias` and `linearity` run on the analog core with the sequencer's outputs from sources, and `tones`
+on the whole circuit with the sequencer as standard cells. The design notes give the reasons and
+compare the two. The crossing corners, run once outside CI, are in their own document (Crossing
+corners), and every row is met there too.
 
 ## Use
 
