@@ -31,19 +31,19 @@ Operation
 ---------
 
 While ``rst_n`` is low, every dump and reset switch is closed and every integrate switch is open, so
-Cb and all eight Cr sit at the bank common mode. After ``rst_n`` rises, the sequencer waits two
-``clk8`` edges and then starts the rotation at A1. One ``clk8`` period is a slot of 8 LO cycles, and
+Cb and all eight Cr sit at the bank common mode. After ``rst_n`` rises, the sequencer synchronises the
+release over two rising edges of ``clk8`` and starts the rotation at A1 on the third. One ``clk8`` period is a slot of 8 LO cycles, and
 the eight Cr integrate in the order A1 to A4, B1 to B4. While one bank of four integrates, the other
 dumps onto Cb for one slot, from the middle of its first idle slot, and resets onto the common mode
 for one slot, from the middle of its third.
 
-=========  ====  ====  ====  ====  ====  ====  ====  ====
-Slot       0     1     2     3     4     5     6     7
-=========  ====  ====  ====  ====  ====  ====  ====  ====
-Integrate  A1    A2    A3    A4    B1    B2    B3    B4
-Bank A                             dump  dump  reset reset
-Bank B     dump  dump  reset reset
-=========  ====  ====  ====  ====  ====  ====  ====  ====
+=========  =====  =====  =====  =====  =====  =====  =====  =====
+Slot       0      1      2      3      4      5      6      7
+=========  =====  =====  =====  =====  =====  =====  =====  =====
+Integrate  A1     A2     A3     A4     B1     B2     B3     B4
+Bank A                                 dump   dump   reset  reset
+Bank B     dump   dump   reset  reset
+=========  =====  =====  =====  =====  =====  =====  =====  =====
 
 The dump and reset columns mark the slots that each phase overlaps, from the middle of the first to
 the middle of the second. Cb holds one output sample from the end of each dump to the start of the
@@ -52,8 +52,8 @@ after reset carry the settling of the two IIR stages, about 35 windows (280 LO c
 
 The integrate lines change on the rising edge of ``clk8`` and reach the integrate switches through
 latches in the LO driver that are open only while ``lo`` is low. Each line must reach its latch 0.1 to
-1.2 ns after the latch closes, which keeps it clear of every closing edge from 470 to 770 MHz. This
-is what the 0.2 ns lead of ``clk8`` on ``lo_in`` is for.
+1.2 ns after the latch closes, which keeps it clear of every closing edge from 470 to 770 MHz. That
+window holds only with ``clk8`` 0.2 ns ahead of ``lo_in``, so the clock source must keep this lead.
 
 Transfer function
 -----------------
@@ -79,8 +79,8 @@ IF bin, about 35 dB below.
 
 .. figure:: filter_response.png
 
-   Response to a -45 dBm tone at LO + k x LO/256, against the wanted tone (k = 1), at tt and
-   770 MHz. The line is the real-number model with its parameters from the block runs at tt, and
+   Response to a -45 dBm tone at LO + k x LO/256, read in the output bin that it lands on, against
+   the wanted tone (k = 1), at tt and 770 MHz. The line is the real-number model with its parameters from the block runs at tt, and
    the points are transistor runs of the analog core with the drawn bank extracted (``make
    records-filter``, record in doc/records/filter_response.txt).
 
