@@ -187,13 +187,15 @@ Design failures
     ``vcm`` beside it, and the tracks are 0.6 um wide at a 1.4 um pitch, which gives 31 and 35 fF.
 18. **Common mode lumped in the first model.** The first real-number model added the charge that
     S_lob parks on ``vcm`` in one step at each LO edge and reset every Cr to ``vcm`` as it stood at the
-    end of the reset. With the block figures of tt it gave 11.11 dB of gain, 0.09 dB under the
-    transistors, but only 29.90 dB of alias rejection, against 31.19 to 31.31 dB from ``alias`` and
-    30.94 dB from the same model with an ideal ``vcm``. A Cr ended its reset on the LO-rate ripple of
+    end of the reset. With the block figures of tt (``signoff sim signoff/mixer.toml model --corner
+    tt``) it gave 11.11 dB of gain, 0.09 dB under the transistors, but only 29.90 dB of alias
+    rejection by hand with ``model/run_model.py`` on the same figures, against 31.19 to 31.31 dB from
+    ``alias`` and 30.94 dB from the same model with an ideal ``vcm``. A Cr ended its reset on the LO-rate ripple of
     ``vcm`` as if it sampled it, and that sample bypasses the sinc. A real Cr settles through its
     reset switch (Ron Cr about 0.7 ns), which averages the ripple over about one LO cycle. The model
     now feeds the parked charge into ``vcm`` evenly over each half cycle and lets every Cr follow
-    ``vcm`` through a lag of Ron Cr. At tt this gives 11.15 dB and 31.02 dB.
+    ``vcm`` through a lag of Ron Cr. At tt this gives 11.15 dB and 31.02 dB (the CI run of commit
+    82d17a6).
 
 Bank layout
 -----------

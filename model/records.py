@@ -5,6 +5,7 @@ import argparse
 import concurrent.futures
 import math
 import os
+import subprocess
 import sys
 import tempfile
 import time
@@ -113,6 +114,18 @@ def blocker_record(context, workers):
     return lines, failures
 
 
+def source_state():
+    """The commit that the record was made on, and whether the tree differed from it."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "an unknown commit (no git)"
+    return f"commit {commit}" + (" with uncommitted changes" if changed else "")
+
+
 RECORDS = {"filter": filter_record, "blocker": blocker_record}
 TITLES = {
     "filter": "Filter response: a -45 dBm tone at LO + bin x LO/256, gain to its bin at out",
@@ -148,7 +161,7 @@ def main(argv=None):
         failures.append(f"record stopped: {error}")
 
     text = [f"# {TITLES[args.record]}",
-            f"# Made by: {args.command or 'python3 model/records.py ' + ' '.join(sys.argv[1:])}",
+            f"# Made by: {args.command or 'python3 model/records.py ' + ' '.join(sys.argv[1:])}, on {source_state()}",
             f"# Corner {corner}, LO {args.flo / 1e6:g} MHz. Model from the block runs at this corner (extracted bank,",
             "# schematic transconductor and vcm); transistors are the analog core with the extracted bank.",
             "# Model block figures: " + ", ".join(f"{name} {value:.4g}" for name, value in figures.items()),
