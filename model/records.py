@@ -151,6 +151,7 @@ def main(argv=None):
         return 1
 
     start = time.time()
+    source = source_state()
     failures = []
     lines = []
     figures = {}
