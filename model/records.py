@@ -162,7 +162,7 @@ def main(argv=None):
         failures.append(f"record stopped: {error}")
 
     text = [f"# {TITLES[args.record]}",
-            f"# Made by: {args.command or 'python3 model/records.py ' + ' '.join(sys.argv[1:])}, on {source_state()}",
+            f"# Made by: {args.command or 'python3 model/records.py ' + ' '.join(sys.argv[1:])}, on {source}",
             f"# Corner {corner}, LO {args.flo / 1e6:g} MHz. Model from the block runs at this corner (extracted bank,",
             "# schematic transconductor and vcm); transistors are the analog core with the extracted bank.",
             "# Model block figures: " + ", ".join(f"{name} {value:.4g}" for name, value in figures.items()),
