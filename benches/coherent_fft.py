@@ -273,6 +273,17 @@ def bank(directory):
 BENCHES = {"tones": tones, "alias": alias, "linearity": linearity, "bank": bank}
 
 
+def print_figures(source, figures):
+    """Print `name = value` for signoff; a value that is not finite fails the whole bench."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{source}: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(BENCHES))
@@ -283,12 +294,7 @@ def main(argv=None):
     except ReadoutError as error:
         print(f"coherent_fft: {args.bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"coherent_fft: {args.bench}: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(f"coherent_fft: {args.bench}", figures)
 
 
 if __name__ == "__main__":

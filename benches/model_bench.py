@@ -198,19 +198,21 @@ def block_figures(directory, header, netlist, flo):
     return parameters, figures
 
 
+def signoff_environment():
+    """The run folder, the corner's models and the cells that signoff hands a command."""
+    try:
+        return os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        raise BenchError(f"{missing.args[0]} is not set") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--flo", type=float, default=770e6)
     parser.add_argument("--blocks", action="store_true", help="block figures only, no model or transistor run")
     args = parser.parse_args(argv)
     try:
-        directory = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"model_bench: {missing.args[0]} is not set", file=sys.stderr)
-        return 1
-    try:
+        directory, header, netlist = signoff_environment()
         parameters, figures = block_figures(directory, header, netlist, args.flo)
         if not args.blocks:
             h, gain_model, rejection_model = model_gains(parameters, args.flo, directory)
@@ -230,13 +232,7 @@ def main(argv=None):
     except (BenchError, run_model.ModelError, coherent_fft.ReadoutError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
-
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"model_bench: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return coherent_fft.print_figures("model_bench", figures)
 
 
 if __name__ == "__main__":

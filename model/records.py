@@ -142,13 +142,11 @@ def main(argv=None):
     parser.add_argument("--command", default="", help="the command line to write into the record")
     args = parser.parse_args(argv)
     try:
-        directory = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    except KeyError as missing:
-        print(f"records: {missing.args[0]} is not set", file=sys.stderr)
+        directory, header, netlist = model_bench.signoff_environment()
+    except model_bench.BenchError as error:
+        print(f"records: {error}", file=sys.stderr)
         return 1
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
 
     start = time.time()
     source = source_state()
