@@ -141,11 +141,15 @@ def ngspice(directory, name, text, log):
     return result.stdout
 
 
-def transistor_body(root, flo):
+def transistor_body(root, flo, tones=((1, WANTED_DBM),)):
+    """The analog core with up to two tones, [(bin, dBm), ...], at LO x (1 + bin / 256)."""
+    if not 1 <= len(tones) <= 2:
+        raise BenchError("the fixture has one or two tones")
+    (bin_a, dbm_a), (bin_b, dbm_b) = (list(tones) + [(33, -300)])[:2]
     fixture = inline(os.path.join(root, "benches", "core_fixture.inc"), root)
     return f""".param flo={flo!r}
-.param pa={WANTED_DBM} fa={{flo*(1+1/256)}}
-.param pb=-300 fb={{flo*(1+1/8+1/256)}}
+.param pa={dbm_a} fa={{flo*(1+{bin_a}/256)}}
+.param pb={dbm_b} fb={{flo*(1+{bin_b}/256)}}
 {fixture}
 
 .control
@@ -176,7 +180,7 @@ def model_gains(parameters, flo, directory):
 def block_figures(directory, header, netlist, flo):
     """Model parameters from the block run at this corner, and the figures that show them."""
     title, body = inline(os.path.join(ROOT, "benches", "model_blocks.sp"), ROOT).split("\n", 1)
-    body = body.replace(".param flo=770e6", f".param flo={flo!r}")
+    body = f".param flo={flo!r}\n{body}"
     log = ngspice(directory, "model_blocks.sp", deck(title, header, netlist, body), "model_blocks.log")
     parameters, details = extract(parse_figures(log), flo)
     figures = {

@@ -2,7 +2,6 @@ Block figures of the real-number model: transconductor, bank and vcm admittances
 * The model bench prepends the corner's models and cells, sets flo, and reads the admittances
 * printed here (real and imaginary parts, in siemens).
 
-.param flo=770e6
 .csparam flo={flo}
 .csparam fif={flo/256}
 .csparam vsup={vdd}

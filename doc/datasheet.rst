@@ -71,7 +71,8 @@ charge on ``hist`` every LO cycle, with 1 - h = (C_tap + T / (4 ro)) / (Ch + Cr)
 capacitance that the LO switches swap between ``hist`` and the common mode, and ro the
 transconductor's output resistance. In this design h is 0.991 to 0.993 at 770 MHz over the corners.
 At tt the model puts its cost at 1.4 dB of gain and 0.9 dB of alias rejection, against the same bank
-with no leakage.
+with no leakage (``model/run_model.py`` by hand on the tt parameters below, once as they are and once
+with C_tap and T / (4 ro) made negligible).
 
 The wanted tone sits LO/256 above the LO. A tone at LO + fs/8 + LO/256 aliases onto it, and the
 filter holds it about 31 dB below the wanted tone. A blocker at LO + fs/8 + LO/128 lands on the next

@@ -31,7 +31,6 @@ module mixer_model #(
 
     real v_hist;
     real v_cr [0:7];
-    real v_out;
     real v_vcm, v_seen;
     logic [7:0] joined;
 
@@ -54,7 +53,6 @@ module mixer_model #(
 
     initial begin
         v_hist = 0.0;
-        v_out = 0.0;
         v_vcm = 0.0;
         v_seen = 0.0;
         for (int k = 0; k < 8; k++) begin
@@ -156,14 +154,13 @@ module mixer_model #(
         real mean, total, step, common, spread;
         mean = 0.0;
         for (int k = 0; k < 4; k++) mean += 0.25 * v_cr[4 * bank + k];
-        total = (4.0 * c_r * mean + c_b * v_out) / (4.0 * c_r + c_b);
-        step = (mean - v_out) * $exp(-t / (ron * c_r * c_b / (4.0 * c_r + c_b)));
+        total = (4.0 * c_r * mean + c_b * out) / (4.0 * c_r + c_b);
+        step = (mean - out) * $exp(-t / (ron * c_r * c_b / (4.0 * c_r + c_b)));
         spread = $exp(-t / (ron * c_r));
         common = total + c_b / (4.0 * c_r + c_b) * step;
-        v_out = total - 4.0 * c_r / (4.0 * c_r + c_b) * step;
+        out = total - 4.0 * c_r / (4.0 * c_r + c_b) * step;
         for (int k = 0; k < 4; k++)
             v_cr[4 * bank + k] = common + (v_cr[4 * bank + k] - mean) * spread;
-        out = v_out;
     endtask
 
     // Reset: vcm takes the four Cr's charge, and each Cr ends where its lag of vcm is,

@@ -32,16 +32,6 @@ def available(dbm):
     return math.sqrt(100 * 10 ** ((dbm - 30) / 10))
 
 
-def transistor_deck(flo, tones):
-    """The model bench's transistor run with up to two tones, [(bin, dBm), ...]."""
-    (bin_a, dbm_a), (bin_b, dbm_b) = (list(tones) + [(1, -300)])[:2]
-    body = model_bench.transistor_body(ROOT, flo)
-    body = body.replace(f".param pa={model_bench.WANTED_DBM} fa={{flo*(1+1/256)}}",
-                        f".param pa={dbm_a} fa={{flo*(1+{bin_a}/256)}}")
-    body = body.replace(".param pb=-300 fb={flo*(1+1/8+1/256)}", f".param pb={dbm_b} fb={{flo*(1+{bin_b}/256)}}")
-    return body
-
-
 def transistor_gain(job):
     """One transient; returns the gain of the first tone in dB, or the error as text."""
     name, flo, tones, header, netlist, directory = job
@@ -49,7 +39,8 @@ def transistor_gain(job):
     os.makedirs(folder, exist_ok=True)
     try:
         model_bench.ngspice(folder, "run.sp",
-                            model_bench.deck(f"Record run {name}", header, netlist, transistor_deck(flo, tones)),
+                            model_bench.deck(f"Record run {name}", header, netlist,
+                                             model_bench.transistor_body(ROOT, flo, tones)),
                             "run.log")
         bin_offset = tones[0][0]
         gain, _ = coherent_fft.run_gain(os.path.join(folder, "model_transistors.txt"), bin_offset / 256,
