@@ -14,7 +14,8 @@ save v(out) v(emf) v(ia0) v(ib0)
 tran 20p $&tstop 0 20p
 let ia0 = v(ia0)
 let ib0 = v(ib0)
-wrdata alias_wanted.txt out emf ia0 ib0
+let flo_hz = 0 * time + flo
+wrdata alias_wanted.txt out emf ia0 ib0 flo_hz
 
 * Alias tone alone
 alterparam pa=-300
@@ -24,6 +25,7 @@ save v(out) v(emf) v(ia0) v(ib0)
 tran 20p $&tstop 0 20p
 let ia0 = v(ia0)
 let ib0 = v(ib0)
-wrdata alias_tone.txt out emf ia0 ib0
+let flo_hz = 0 * time + flo
+wrdata alias_tone.txt out emf ia0 ib0 flo_hz
 .endc
 .end

@@ -9,6 +9,7 @@ Bank alias rejection: the bank alone with clean clocks, wanted tone then the ton
 .param tfirst={tlo+24.75*period} trun={tfirst-0.5*tslot}
 .param tstop={tfirst+17*32*period+2*period}
 .csparam tstop={tstop}
+.csparam flo={flo}
 
 * LO, non-overlapping by tgap less one edge
 Vlo lo 0 pulse(0 {vdd} {tlo} {tedge} {tedge} {period/2-tedge-tgap} {period})
@@ -55,7 +56,8 @@ save v(out) v(sa0) v(sb0)
 tran 20p $&tstop 0 20p
 let ia0 = v(sa0)
 let ib0 = v(sb0)
-wrdata bank_wanted.txt out ia0 ib0
+let flo_hz = 0 * time + flo
+wrdata bank_wanted.txt out ia0 ib0 flo_hz
 
 * Alias tone
 alterparam ftone={flo*(1+1/8+1/256)}
@@ -64,6 +66,7 @@ save v(out) v(sa0) v(sb0)
 tran 20p $&tstop 0 20p
 let ia0 = v(sa0)
 let ib0 = v(sb0)
-wrdata bank_alias.txt out ia0 ib0
+let flo_hz = 0 * time + flo
+wrdata bank_alias.txt out ia0 ib0 flo_hz
 .endc
 .end

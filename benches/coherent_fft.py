@@ -12,6 +12,7 @@ READS_PER_RECORD = 8
 LO_CYCLES_PER_READ = 32
 IF_BIN = 1
 BLOCKER_BIN = 2
+FLO_TOLERANCE = 1e-3
 
 
 class ReadoutError(Exception):
@@ -84,6 +85,29 @@ def lo_frequency(instants):
     return LO_CYCLES_PER_READ / np.mean(spacing)
 
 
+def deck_frequency(wave, path):
+    """The LO frequency that the deck ran at, from its flo_hz column."""
+    values = column(wave, "flo_hz", path)
+    if not np.all(np.isfinite(values)) or np.ptp(values) > 0 or values[0] <= 0:
+        raise ReadoutError(f"{path}: flo_hz is not one positive value")
+    return float(values[0])
+
+
+def checked_lo_frequency(wave, instants, path):
+    """LO frequency from the read spacing, which must match the deck's flo.
+
+    A record read at the wrong rate (every 16 LO cycles, say) still gives
+    evenly spaced reads and a plausible gain, so the spacing alone proves
+    nothing.
+    """
+    measured = lo_frequency(instants)
+    deck = deck_frequency(wave, path)
+    if abs(measured / deck - 1) > FLO_TOLERANCE:
+        raise ReadoutError(f"{path}: reads give an LO of {measured / 1e6:.3f} MHz, "
+                           f"the deck ran at {deck / 1e6:.3f} MHz")
+    return measured
+
+
 def record(time, out, instants):
     """The last full record of output samples, one per read instant."""
     return np.interp(instants[-READS_PER_RECORD:], time, out)
@@ -122,7 +146,7 @@ def read_run(path):
     time = wave["time"]
     level = 0.5 * np.max(column(wave, "ia0", path))
     instants = read_instants(time, column(wave, "ia0", path), column(wave, "ib0", path), level)
-    flo = lo_frequency(instants)
+    flo = checked_lo_frequency(wave, instants, path)
     return wave, instants, flo, record(time, column(wave, "out", path), instants)
 
 
@@ -239,9 +263,10 @@ def tones(directory):
 
 
 def alias(directory):
-    wanted, _ = run_gain(os.path.join(directory, "alias_wanted.txt"), 1 / 256)
+    wanted, flo = run_gain(os.path.join(directory, "alias_wanted.txt"), 1 / 256)
     aliased, _ = run_gain(os.path.join(directory, "alias_tone.txt"), 1 / 8 + 1 / 256)
-    return {"gain_wanted_db": wanted, "gain_alias_db": aliased, "rejection_db": wanted - aliased}
+    return {"gain_wanted_db": wanted, "gain_alias_db": aliased, "rejection_db": wanted - aliased,
+            "flo_mhz": flo / 1e6}
 
 
 def linearity(directory):

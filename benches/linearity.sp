@@ -14,7 +14,8 @@ save v(out) v(emf) v(ia0) v(ib0)
 tran 20p $&tstop 0 20p
 let ia0 = v(ia0)
 let ib0 = v(ib0)
-wrdata linearity_small.txt out emf ia0 ib0
+let flo_hz = 0 * time + flo
+wrdata linearity_small.txt out emf ia0 ib0 flo_hz
 
 * Two large tones on bins 2 and 3
 alterparam pa=-20
@@ -26,6 +27,7 @@ save v(out) v(emf) v(ia0) v(ib0)
 tran 20p $&tstop 0 20p
 let ia0 = v(ia0)
 let ib0 = v(ib0)
-wrdata linearity_large.txt out emf ia0 ib0
+let flo_hz = 0 * time + flo
+wrdata linearity_large.txt out emf ia0 ib0 flo_hz
 .endc
 .end

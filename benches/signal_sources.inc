@@ -7,6 +7,7 @@
 .csparam tstop={tstop}
 .csparam trec={tstop-256*period}
 .csparam vsup={vdd}
+.csparam flo={flo}
 
 * Supply
 Vsup vdd 0 {vdd}

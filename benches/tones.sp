@@ -39,7 +39,8 @@ let sb0 = v(xdut.xcore.sb0)
 let sb1 = v(xdut.xcore.sb1)
 let sb2 = v(xdut.xcore.sb2)
 let sb3 = v(xdut.xcore.sb3)
-wrdata tones_small.txt out emf clk8 en ia0 ib0 da0 da1 da2 da3 db0 db1 db2 db3 lo lob sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3
+let flo_hz = 0 * time + flo
+wrdata tones_small.txt out emf clk8 en ia0 ib0 da0 da1 da2 da3 db0 db1 db2 db3 lo lob sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 flo_hz
 
 * Wanted tone, large
 alterparam pa=-22
@@ -48,7 +49,8 @@ save v(out) v(emf) v(xdut.ia0) v(xdut.ib0)
 tran 20p $&tstop 0 20p
 let ia0 = v(xdut.ia0)
 let ib0 = v(xdut.ib0)
-wrdata tones_large.txt out emf ia0 ib0
+let flo_hz = 0 * time + flo
+wrdata tones_large.txt out emf ia0 ib0 flo_hz
 
 * Wanted tone under the blocker
 alterparam pa=-45
@@ -58,6 +60,7 @@ save v(out) v(emf) v(xdut.ia0) v(xdut.ib0)
 tran 20p $&tstop 0 20p
 let ia0 = v(xdut.ia0)
 let ib0 = v(xdut.ib0)
-wrdata tones_blocked.txt out emf ia0 ib0
+let flo_hz = 0 * time + flo
+wrdata tones_blocked.txt out emf ia0 ib0 flo_hz
 .endc
 .end

@@ -39,6 +39,7 @@ def synthetic_run(amplitude, phase, emf, offset=1 / 256, reads=16, gap=20e-12, d
     lo = 1.8 * ((time % PERIOD) < PERIOD / 2 - gap / 2)
     lob = 1.8 * (((time + PERIOD / 2) % PERIOD) < PERIOD / 2 - gap / 2)
     wave = {"time": time, "out": out, "emf": emf_wave, "ia0": ia0, "ib0": ib0, "lo": lo, "lob": lob}
+    wave["flo_hz"] = np.full_like(time, FLO)
     wave["clk8"] = 1.8 * (((time - instants[0] + 0.6e-9) % (8 * PERIOD)) < 4 * PERIOD)
     wave["en"] = 1.8 * ((time % PERIOD) >= PERIOD / 2)
     for k in range(4):
@@ -230,6 +231,52 @@ def test_tones_prints_the_arrival(tmp_path):
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     # the synthetic lines move 0.6 ns after clk8, which rises 0.6 ns ahead of a closing edge
     assert float(figures["int_arrival_early_ns"]) == pytest.approx(0.0, abs=0.03)
+
+
+def test_tones_prints_the_lo_rate(tmp_path):
+    wave, _ = synthetic_run(0.008, 0.0, 0.008)
+    for name in ("tones_small.txt", "tones_large.txt", "tones_blocked.txt"):
+        write(tmp_path / name, wave)
+    result = run_script("tones", "--dir", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["flo_mhz"]) == pytest.approx(FLO / 1e6, rel=1e-4)
+
+
+def test_record_read_at_half_the_rate_fails(tmp_path):
+    # reads every 64 LO cycles look like a 385 MHz LO with an evenly spaced record
+    wave, _ = synthetic_run(0.008, 0.0, 0.008, reads=24)
+    wave["ib0"] = np.zeros_like(wave["time"])
+    write(tmp_path / "alias_wanted.txt", wave)
+    write(tmp_path / "alias_tone.txt", wave)
+    result = run_script("alias", "--dir", str(tmp_path))
+    assert result.returncode != 0
+    assert "the deck ran at 770.000 MHz" in result.stderr
+
+
+@pytest.mark.parametrize("deck_flo", [470e6, 770e6 * 1.0015, 770e6 * 0.9985])
+def test_record_at_another_rate_than_the_deck_fails(tmp_path, deck_flo):
+    wave, _ = synthetic_run(0.008, 0.0, 0.008)
+    wave["flo_hz"] = np.full_like(wave["time"], deck_flo)
+    write(tmp_path / "run.txt", wave)
+    with pytest.raises(fft.ReadoutError, match="the deck ran at"):
+        fft.run_gain(str(tmp_path / "run.txt"), 1 / 256)
+
+
+@pytest.mark.parametrize("deck_flo", [770e6 * 1.0005, 770e6 * 0.9995])
+def test_record_within_the_tolerance_passes(tmp_path, deck_flo):
+    wave, _ = synthetic_run(0.008, 0.0, 0.008)
+    wave["flo_hz"] = np.full_like(wave["time"], deck_flo)
+    write(tmp_path / "run.txt", wave)
+    assert fft.run_gain(str(tmp_path / "run.txt"), 1 / 256)[1] == pytest.approx(FLO, rel=1e-4)
+
+
+def test_record_without_the_deck_rate_fails(tmp_path):
+    wave, _ = synthetic_run(0.008, 0.0, 0.008)
+    del wave["flo_hz"]
+    write(tmp_path / "run.txt", wave)
+    with pytest.raises(fft.ReadoutError, match="no column 'flo_hz'"):
+        fft.run_gain(str(tmp_path / "run.txt"), 1 / 256)
 
 
 def run_script(*args):
