@@ -238,13 +238,16 @@ def int_arrival(time, clk8, enable, lines, level):
 # Benches
 
 def tones(directory):
+    """Gain of the whole circuit; drops of the analog core against its own small-signal gain."""
     small, flo = run_gain(os.path.join(directory, "tones_small.txt"), 1 / 256)
+    core, _ = run_gain(os.path.join(directory, "tones_core_small.txt"), 1 / 256)
     large, _ = run_gain(os.path.join(directory, "tones_large.txt"), 1 / 256)
     blocked, _ = run_gain(os.path.join(directory, "tones_blocked.txt"), 1 / 256)
     figures = {
         "gain_db": small,
-        "drop_large_db": small - large,
-        "drop_blocked_db": small - blocked,
+        "gain_core_db": core,
+        "drop_large_db": core - large,
+        "drop_blocked_db": core - blocked,
         "flo_mhz": flo / 1e6,
     }
     wave = read_wrdata(os.path.join(directory, "tones_small.txt"))

@@ -99,13 +99,17 @@ def test_source_fit_uses_the_tone_frequency():
 
 @pytest.mark.parametrize("small, other", [(0.008, 0.004), (0.004, 0.008)])
 def test_drops_are_small_less_tested(tmp_path, small, other):
-    wave, _ = synthetic_run(small, 0.0, 0.008)
+    # the whole circuit's gain differs from the core's, and the drops take the core's alone
+    wave, _ = synthetic_run(0.5 * small, 0.0, 0.008)
     write(tmp_path / "tones_small.txt", wave)
+    wave, _ = synthetic_run(small, 0.0, 0.008)
+    write(tmp_path / "tones_core_small.txt", wave)
     wave, _ = synthetic_run(other, 0.0, 0.008)
     write(tmp_path / "tones_large.txt", wave)
     write(tmp_path / "tones_blocked.txt", wave)
     figures = fft.tones(str(tmp_path))
     expected = 20 * math.log10(small / other)
+    assert figures["gain_db"] == pytest.approx(figures["gain_core_db"] - 20 * math.log10(2), abs=0.01)
     assert figures["drop_large_db"] == pytest.approx(expected, abs=0.01)
     assert figures["drop_blocked_db"] == pytest.approx(expected, abs=0.01)
 
@@ -216,7 +220,7 @@ def test_int_arrival_without_line_edges_fails():
 def test_tones_without_the_enable_column_fails(tmp_path):
     wave, _ = synthetic_run(0.008, 0.0, 0.008)
     del wave["en"]
-    for name in ("tones_small.txt", "tones_large.txt", "tones_blocked.txt"):
+    for name in ("tones_small.txt", "tones_core_small.txt", "tones_large.txt", "tones_blocked.txt"):
         write(tmp_path / name, wave)
     result = run_script("tones", "--dir", str(tmp_path))
     assert (result.returncode, "no column 'en'" in result.stderr) == (1, True)
@@ -224,7 +228,7 @@ def test_tones_without_the_enable_column_fails(tmp_path):
 
 def test_tones_prints_the_arrival(tmp_path):
     wave, _ = synthetic_run(0.008, 0.0, 0.008)
-    for name in ("tones_small.txt", "tones_large.txt", "tones_blocked.txt"):
+    for name in ("tones_small.txt", "tones_core_small.txt", "tones_large.txt", "tones_blocked.txt"):
         write(tmp_path / name, wave)
     result = run_script("tones", "--dir", str(tmp_path))
     assert result.returncode == 0, result.stderr
@@ -235,7 +239,7 @@ def test_tones_prints_the_arrival(tmp_path):
 
 def test_tones_prints_the_lo_rate(tmp_path):
     wave, _ = synthetic_run(0.008, 0.0, 0.008)
-    for name in ("tones_small.txt", "tones_large.txt", "tones_blocked.txt"):
+    for name in ("tones_small.txt", "tones_core_small.txt", "tones_large.txt", "tones_blocked.txt"):
         write(tmp_path / name, wave)
     result = run_script("tones", "--dir", str(tmp_path))
     assert result.returncode == 0, result.stderr

@@ -1,66 +1,0 @@
-Mixer tones: small-signal gain, large wanted tone, wanted tone under a blocker
-
-.param flo=770e6
-.param pa=-45 fa={flo*(1+1/256)}
-.param pb=-300 fb={flo*(1+1/8+1/128)}
-.include $ROOT/benches/mixer_fixture.inc
-
-.control
-set wr_singlescale
-set wr_vecnames
-
-* Wanted tone, small signal
-* The integrate lines are read at their latch inputs (da0 to db3), after the delay stages. The latches
-* close as en falls, which is lo rising as they see it, 0.14 to 0.23 ns ahead of lo at the switches.
-save v(out) v(emf) v(clk8) v(xdut.xcore.xlo.en) v(xdut.ia0) v(xdut.ib0) v(xdut.xcore.xlo.da0) v(xdut.xcore.xlo.da1) v(xdut.xcore.xlo.da2) v(xdut.xcore.xlo.da3) v(xdut.xcore.xlo.db0) v(xdut.xcore.xlo.db1) v(xdut.xcore.xlo.db2) v(xdut.xcore.xlo.db3) v(xdut.xcore.lo) v(xdut.xcore.lob) v(xdut.xcore.sa0) v(xdut.xcore.sa1) v(xdut.xcore.sa2) v(xdut.xcore.sa3) v(xdut.xcore.sb0) v(xdut.xcore.sb1) v(xdut.xcore.sb2) v(xdut.xcore.sb3) i(vsup)
-tran 20p $&tstop 0 20p
-meas tran isup avg i(vsup) from=$&trec to=$&tstop
-let power_mw = -isup*vsup*1e3
-echo "power_mw = $&power_mw"
-let clk8 = v(clk8)
-let en = v(xdut.xcore.xlo.en)
-let ia0 = v(xdut.ia0)
-let ib0 = v(xdut.ib0)
-let da0 = v(xdut.xcore.xlo.da0)
-let da1 = v(xdut.xcore.xlo.da1)
-let da2 = v(xdut.xcore.xlo.da2)
-let da3 = v(xdut.xcore.xlo.da3)
-let db0 = v(xdut.xcore.xlo.db0)
-let db1 = v(xdut.xcore.xlo.db1)
-let db2 = v(xdut.xcore.xlo.db2)
-let db3 = v(xdut.xcore.xlo.db3)
-let lo = v(xdut.xcore.lo)
-let lob = v(xdut.xcore.lob)
-let sa0 = v(xdut.xcore.sa0)
-let sa1 = v(xdut.xcore.sa1)
-let sa2 = v(xdut.xcore.sa2)
-let sa3 = v(xdut.xcore.sa3)
-let sb0 = v(xdut.xcore.sb0)
-let sb1 = v(xdut.xcore.sb1)
-let sb2 = v(xdut.xcore.sb2)
-let sb3 = v(xdut.xcore.sb3)
-let flo_hz = 0 * time + flo
-wrdata tones_small.txt out emf clk8 en ia0 ib0 da0 da1 da2 da3 db0 db1 db2 db3 lo lob sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 flo_hz
-
-* Wanted tone, large
-alterparam pa=-22
-reset
-save v(out) v(emf) v(xdut.ia0) v(xdut.ib0)
-tran 20p $&tstop 0 20p
-let ia0 = v(xdut.ia0)
-let ib0 = v(xdut.ib0)
-let flo_hz = 0 * time + flo
-wrdata tones_large.txt out emf ia0 ib0 flo_hz
-
-* Wanted tone under the blocker
-alterparam pa=-45
-alterparam pb=-30
-reset
-save v(out) v(emf) v(xdut.ia0) v(xdut.ib0)
-tran 20p $&tstop 0 20p
-let ia0 = v(xdut.ia0)
-let ib0 = v(xdut.ib0)
-let flo_hz = 0 * time + flo
-wrdata tones_blocked.txt out emf ia0 ib0 flo_hz
-.endc
-.end
