@@ -1,4 +1,4 @@
-* Bank common-mode reference: divider, replica level shift, flipped voltage follower
+* Bank common-mode reference: divider, replica level shift, flipped voltage follower, class-AB pull-up
 .subckt mixer_vcm vcm vdd vss
 
 * Divider, about 0.35 V at 1.8 V
@@ -16,12 +16,29 @@ XCGATE gate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * Flipped voltage follower
 * RX sets the loop gain near gm x RX = 16; a pmos source here would raise it and cost the phase margin
 XRX vdd shunt vss sky130_fd_pr__res_high_po w=1 l=24
-* 10x the replica, about 150 uA: the most the node can source
+* 10x the replica, about 130 uA, all that vcm can source without XMUP
 XMF shunt gate vcm vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
 * Sinks the parked and reset currents, Vds of only vcm so kept short and wide
 XMSH vcm shunt vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
 
+* Class-AB pull-up
+* A drop of vcm swings shunt down by several hundred mV, and XCC carries that swing onto the gate
+* of XMUP, which then sources the reset charge (0.4 mA peak at ss_cold). At DC, pgate sits on the
+* diode XMPB through XRB, and XRB x XCC is about 200 ns, long against a reset slot.
+* Same Vgs as MF at 1/20 of its width, so the idle current tracks MF over the corners
+XMNB pbias gate vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1:4 mirror, about 18 uA idle at tt. L = 0.5 because at 0.15 the 0.8 V of Vds between
+* the diode and XMUP made the ratio 9 to 28 over the corners
+XMPB pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XRB pbias pgate vss sky130_fd_pr__res_high_po w=0.35 l=110
+* 1.8 pF, against about 0.15 pF of XMUP gate. Bottom plate on pgate, where its parasitic
+* only trims the coupling and does not load shunt
+XCC shunt pgate sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XMUP vcm pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+
 * Decoupling, 18 x 1.8 pF
+* Drawn at the bank's vcm entry, next to the reset switches, so that the first of the reset
+* charge comes from here and the route to the follower carries only the recovery current.
 XCDEC0 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCDEC1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCDEC2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
