@@ -90,7 +90,8 @@ Ccr3 cr3 vss 2p
 Croute vcm vss 30f
 .ends reset_load
 
-* vcm follower loop, split at the gate of XMSH, with the reset switches closed
+* vcm follower loop, split at shunt, which drives XMSH and, through XCC, the pull-up XMUP.
+* The reset switches are closed.
 Xvcm_fb vcm_fb vdd 0 mixer_vcm
 Xload_fb vcm_fb vdd 0 reset_load
 Cdrive_vfb vcm_fb drive 1

@@ -22,19 +22,21 @@ XMF shunt gate vcm vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=2 ad=2.9 as=5.8 pd=
 XMSH vcm shunt vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
 
 * Class-AB pull-up
-* A drop of vcm swings shunt down by several hundred mV, and XCC carries that swing onto the gate
-* of XMUP, which then sources the reset charge (0.4 mA peak at ss_cold). At DC, pgate sits on the
-* diode XMPB through XRB, and XRB x XCC is about 200 ns, long against a reset slot.
+* A drop of vcm swings shunt down by about 0.35 V, and XCC carries that swing onto the gate of
+* XMUP, which then sources the reset charge. At DC, pgate sits on the diode XMPB through XRB,
+* and XRB x XCC is about 200 ns, long against a reset slot.
 * Same Vgs as MF at 1/20 of its width, so the idle current tracks MF over the corners
 XMNB pbias gate vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1:4 mirror, about 18 uA idle at tt. L = 0.5 because at 0.15 the 0.8 V of Vds between
-* the diode and XMUP made the ratio 9 to 28 over the corners
-XMPB pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* 1:4 mirror, XMUP idles at 10 to 36 uA. At L = 0.15 the 0.8 V of Vds between the diode and
+* XMUP turned the 1:4 into 9 to 28 over the corners
+XMPB pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.3 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XRB pbias pgate vss sky130_fd_pr__res_high_po w=0.35 l=110
-* 1.8 pF, against about 0.15 pF of XMUP gate. Bottom plate on pgate, where its parasitic
-* only trims the coupling and does not load shunt
+* 1.8 pF against about 0.2 pF of XMUP gate. Bottom plate on pgate, where its parasitic only
+* trims the coupling and does not load shunt
 XCC shunt pgate sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XMUP vcm pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+* 0.64 mA peak at ss_cold for one group. Sized so that two groups reset together still settle
+* within 1 mV, and no wider, since its gate loads shunt through XCC
+XMUP vcm pgate vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.3 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
 * Decoupling, 18 x 1.8 pF
 * Drawn at the bank's vcm entry, next to the reset switches, so that the first of the reset
