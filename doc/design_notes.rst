@@ -196,6 +196,22 @@ Design failures
     now feeds the parked charge into ``vcm`` evenly over each half cycle and lets every Cr follow
     ``vcm`` through a lag of Ron Cr. At tt this gives 11.15 dB and 31.02 dB (the CI run of commit
     82d17a6).
+19. **vcm could not source the reset charge.** The flipped follower sourced only the current through
+    RX, about 130 uA. Four Cr reset from ``vcm`` - 0.25 V left 10.9 mV at tt, 21.0 mV at ss_cold and
+    2.6 mV at ff_hot at the end of a 770 MHz reset slot, and only 0.06 mV from ``vcm`` + 0.25 V
+    (``vcm_reset`` on the old reference, ``signoff sim signoff/mixer.toml vcm_reset``, schematic). A
+    pfet pull-up (``XMUP``) now takes the swing of ``shunt`` onto its gate through 1.8 pF (``XCC``), so
+    a drop of ``vcm`` turns it hard on (0.64 mA peak at ss_cold) while it idles at 10 to 36 uA from a
+    1:4 mirror. Without ``XCC`` the residual at ss_cold goes back to 18.3 mV (scratch run).
+20. **Idle current of the pull-up.** At L = 0.15 the 0.8 V of drain voltage between the mirror's diode
+    and ``XMUP`` turned the nominal 1:4 into 9 to 28 over the corners, 211 uA at ff_hot, and the block
+    drew 0.49 mW at tt and 0.91 mW at ff_hot. At L = 0.3 the ratio is 4.4 to 4.8.
+21. **Pull-up too small for two groups.** A 32 um pull-up met the row for one group but left 4.9 mV at
+    ss_cold with two groups reset in the same slot, as the Q path will do. 64 um at L = 0.5 loaded
+    ``shunt`` so much that the loop overshot and left 1.2 mV after one slot. 48 um at L = 0.3 leaves
+    at most 0.81 mV for two groups over the three corners (scratch runs, schematic). With one group,
+    ``vcm_reset`` reads 0.40 mV at tt, 0.24 mV at ss_cold and 0.34 mV at ff_hot, ``vcm_block`` 29 to
+    35 ohm, and the reference draws 0.26 to 0.62 mW (``signoff sim`` of each bench, schematic).
 
 Bank layout
 -----------
