@@ -8,14 +8,15 @@ XSLOB tap lob vcm vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd
 
 * Integrate switches
 * 16 um: Ron_int x Ch Cr / (Ch + Cr) under 0.15 ns at tt with hist at vcm + 0.25 V
-XSINTA0 hist sa0 cra0 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
-XSINTA1 hist sa1 cra1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
-XSINTA2 hist sa2 cra2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
-XSINTA3 hist sa3 cra3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
-XSINTB0 hist sb0 crb0 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
-XSINTB1 hist sb1 crb1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
-XSINTB2 hist sb2 crb2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
-XSINTB3 hist sb3 crb3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
+* Cr takes the two inner diffusions and hist the three outer ones, which keeps the junction on Cr small
+XSINTA0 hist sa0 cra0 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=3.48 as=2.32 pd=9.74 ps=1.16
+XSINTA1 hist sa1 cra1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=3.48 as=2.32 pd=9.74 ps=1.16
+XSINTA2 hist sa2 cra2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=3.48 as=2.32 pd=9.74 ps=1.16
+XSINTA3 hist sa3 cra3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=3.48 as=2.32 pd=9.74 ps=1.16
+XSINTB0 hist sb0 crb0 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=3.48 as=2.32 pd=9.74 ps=1.16
+XSINTB1 hist sb1 crb1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=3.48 as=2.32 pd=9.74 ps=1.16
+XSINTB2 hist sb2 crb2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=3.48 as=2.32 pd=9.74 ps=1.16
+XSINTB3 hist sb3 crb3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=3.48 as=2.32 pd=9.74 ps=1.16
 
 * Dump and reset switches
 * 3 um: Ron x Cr near 0.5 ns, a third of the settling budget, with little charge injection
