@@ -125,7 +125,7 @@ Layout
 The bank is drawn by ``layout/mixer_bank.py`` (klayout.db) as a common-centroid array of 76 MIM units
 of 0.5 pF in a 10 by 8 core, mirrored about both axes so that every Cr has one unit in each quadrant,
 inside a ring of dummies. The switches sit in a spine across the middle, with S_lo and S_lob at its
-left end. The bank is about 258 by 251 um, clean in the kit's KLayout DRC deck and in Magic, and
+left end. The bank is about 302 by 269 um, clean in the kit's KLayout DRC deck and in Magic, and
 matches its schematic in LVS. The sequencer is placed and routed by the stock OpenROAD flow in a
 50 by 50 um block (``make flow``).
 

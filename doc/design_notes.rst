@@ -212,6 +212,15 @@ Design failures
     at most 0.81 mV for two groups over the three corners (scratch runs, schematic). With one group,
     ``vcm_reset`` reads 0.40 mV at tt, 0.24 mV at ss_cold and 0.34 mV at ff_hot, ``vcm_block`` 29 to
     35 ohm, and the reference draws 0.26 to 0.62 mW (``signoff sim`` of each bench, schematic).
+22. **Shields lowered a.** With the ``vss`` shields and buses at the minimum met3 and met4 spacing, the
+    eight Cr totals matched to 0.003%, but each Cr grew by about 60 fF and a fell to 0.8707, under its
+    0.872 limit (each fF on a Cr lowers a by about 5e-5). The shields now stand about 1 um off, only the
+    Cr risers run to the top of the stack, and each Cr sits on the two inner diffusions of its S_int,
+    with ``hist`` on the three outer ones, which gives a = 0.8728 to 0.8733 over the corners
+    (``signoff sim signoff/mixer.toml model_blocks``, drawn bank extracted). The margin to the limit is
+    0.0008 at ff_hot, so any capacitance added to a Cr later must be paid back on Ch.
+23. **Two-cut via3 on a narrow bus.** The 0.5 um Cr buses first took a two-cut via3, which failed DRC
+    (via3.4 in KLayout, via3.5 in Magic). They take a single via3.
 
 Bank layout
 -----------
@@ -221,12 +230,24 @@ mirrored about both axes, inside a ring of dummies, with a horizontal spine of s
 middle. Every Cr has one unit in each quadrant, so the eight Cr, Ch and Cb share the centre of the
 array as their centroid. The map, with H for Ch, O for Cb, A0 to B3 for the Cr and D for a dummy, is
 the lower-left quadrant in the script. Each Cr's S_int, dump and reset switches sit in the spine
-under a column that holds one of its units, and S_lo and S_lob sit at its left end, so ``tap`` runs
-about 24 um inside the bank. The dummies tie their top plates to the ``vss`` bottom plate and drop
-out of LVS as shorted devices. The bank is about 258 by 251 um.
+under a column that holds one of its units, and S_lo and S_lob sit under the left dummy column. S_lo
+feeds ``hist`` through a line along the top of the bus stack that joins the ``hist`` bus only at the
+middle of the spine. The two Cr of a column leave it at the same slot on opposite sides and start at
+the same height, so every Cr track has the same length, with a ``vss`` shield about 1 um away on
+each side. Each Cr bus spans the whole spine between two ``vss`` shields, and every Cr riser runs up
+to the top Cr bus, so each bus is crossed by the same risers. The dummies tie their top plates to the
+``vss`` bottom plate and drop out of LVS as shorted devices. The bank is about 302 by 269 um.
 
-The extraction (capacitance only) gives 11.9 fF on ``tap`` with its coupling, 3.5 fF of it to ``hist``
-and 3.4 fF to ``vcm``. S_lo and S_lob swap all of it every LO cycle, so the gm block bench now adds it
+The extraction (capacitance only) gives 10.0 fF on ``tap`` with its coupling. Cr-to-``hist`` coupling
+is 5.9 to 8.5 fF and Cr-to-``out`` 2.1 to 4.7 fF, and the eight Cr totals (units, wiring and
+junctions, about 2210 fF each) spread by 0.07 to 0.08% over the corners (``bank_caps`` in
+``signoff run signoff/bank.toml``, row ``cr_spread``). With one-sided wiring the first drawn bank had
+8.1 to 30.9 fF to ``hist`` and a spread of 1.18%.
+
+One extraction with resistance (``parasitics = "rc"`` on a scratch copy of the bank's configuration,
+tt) gave 30.77 dB of rejection from ``bank_alias`` against 31.06 dB with capacitance only, and the same
+0.078% spread. The extraction itself took about 5 s more, but one ``bank_alias`` transient took about
+16 minutes against 45 s, so the bank's configuration stays at capacitance only. S_lo and S_lob swap all of it every LO cycle, so the gm block bench now adds it
 to the 25 fF route from the transconductor. Magic also counts the met4 top plate of every MIM unit
 against its met3 bottom plate, straight through the capacitor, at about 84 aF/um2, although the MIM
 model already holds that capacitance. One unit on its own read 21.6 fF from top to bottom plate with a

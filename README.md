@@ -34,7 +34,7 @@ rises 0.2 ns ahead of a rising edge of `lo_in`.
 The bank is drawn by `layout/mixer_bank.py`, a short klayout.db script that the build runs into
 build/gds/. The 76 MIM units sit in a 10 by 8 core inside a ring of dummies, mirrored about both axes so
 that every Cr has one unit in each quadrant, with a spine of switches across the middle. The bank is
-about 258 by 251 um.
+about 302 by 269 um.
 
 ![Drawn bank](doc/mixer_bank_layout.png)
 
