@@ -112,6 +112,8 @@ let lob_duty_pct = 100*lob_duty_sum/cycles
 * S_int edges, as a fraction of the LO cycle after the lo_in rising edge
 * Line j rises in cycle 8(j+1) and falls in cycle 8(j+2), both taken at 0.8 V. The margin is the distance of
 * each edge from the nearer end of the LO-low phase of lo at 0.8 V, negative when the edge falls in LO-high.
+* Each search starts half a cycle ahead, because the capture stages come out of the operating point at
+* random and may fall once at the start.
 let first = 2
 let last = -1
 let margin = 1
@@ -121,8 +123,10 @@ let slot = 1
 foreach line sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3
   let ton = tref + 8*slot*period
   let toff = ton + 8*period
-  meas tran te_on when v($line)=0.8 rise=1
-  meas tran te_off when v($line)=0.8 fall=1
+  let ton_back = ton - period/2
+  let toff_back = toff - period/2
+  meas tran te_on when v($line)=0.8 rise=1 td=$&ton_back
+  meas tran te_off when v($line)=0.8 fall=1 td=$&toff_back
   let first = min(first, min((te_on - ton)/period, (te_off - toff)/period))
   let last = max(last, max((te_on - ton)/period, (te_off - toff)/period))
   foreach edge te_on te_off
