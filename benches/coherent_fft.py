@@ -207,34 +207,6 @@ def sint_edge_span(time, lo, lines, level):
     return min(positions), max(positions)
 
 
-def int_arrival(time, clk8, enable, lines, level):
-    """Earliest and latest integrate-line edge (s) after the latch closing edge that follows its clk8 edge.
-
-    The latches close as their enable falls, which is lo rising as the latches see it. Each line edge
-    is launched by the last clk8 rise before it, and is timed from the first closing edge after that
-    launch, so an edge that beats the closing edge reads negative.
-    """
-    launches = crossings(time, clk8, level, True)
-    closings = crossings(time, enable, level, False)
-    if len(launches) == 0:
-        raise ReadoutError("no clk8 edges found")
-    if len(closings) == 0:
-        raise ReadoutError("no latch closing edges found")
-    arrivals = []
-    for line in lines:
-        for edge in np.concatenate([crossings(time, line, level, True), crossings(time, line, level, False)]):
-            launch = launches[launches < edge]
-            if not len(launch):
-                raise ReadoutError(f"integrate-line edge at {edge * 1e9:.3f} ns comes before any clk8 edge")
-            closing = closings[closings > launch[-1]]
-            if not len(closing):
-                raise ReadoutError(f"no latch closing edge after the clk8 edge at {launch[-1] * 1e9:.3f} ns")
-            arrivals.append(edge - closing[0])
-    if not arrivals:
-        raise ReadoutError("no integrate-line edges found")
-    return min(arrivals), max(arrivals)
-
-
 # Benches
 
 def tones(directory):
@@ -258,10 +230,6 @@ def tones(directory):
     early, late = sint_edge_span(time, lo, lines, 0.5 * vdd)
     figures["sint_edge_early"] = early
     figures["sint_edge_late"] = late
-    lines = [column(wave, name) for name in ("da0", "da1", "da2", "da3", "db0", "db1", "db2", "db3")]
-    early, late = int_arrival(time, column(wave, "clk8"), column(wave, "en"), lines, 0.5 * vdd)
-    figures["int_arrival_early_ns"] = early * 1e9
-    figures["int_arrival_late_ns"] = late * 1e9
     return figures
 
 

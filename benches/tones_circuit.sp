@@ -10,21 +10,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-save v(out) v(emf) v(clk8) v(xdut.xcore.xlo.en) v(xdut.xcore.xlo.da0) v(xdut.xcore.xlo.da1) v(xdut.xcore.xlo.da2) v(xdut.xcore.xlo.da3) v(xdut.xcore.xlo.db0) v(xdut.xcore.xlo.db1) v(xdut.xcore.xlo.db2) v(xdut.xcore.xlo.db3) v(xdut.ia0) v(xdut.ib0) v(xdut.xcore.lo) v(xdut.xcore.lob) v(xdut.xcore.sa0) v(xdut.xcore.sa1) v(xdut.xcore.sa2) v(xdut.xcore.sa3) v(xdut.xcore.sb0) v(xdut.xcore.sb1) v(xdut.xcore.sb2) v(xdut.xcore.sb3) i(vsup)
+save v(out) v(emf) v(xdut.ia0) v(xdut.ib0) v(xdut.xcore.lo) v(xdut.xcore.lob) v(xdut.xcore.sa0) v(xdut.xcore.sa1) v(xdut.xcore.sa2) v(xdut.xcore.sa3) v(xdut.xcore.sb0) v(xdut.xcore.sb1) v(xdut.xcore.sb2) v(xdut.xcore.sb3) i(vsup)
 tran 20p $&tstop 0 20p
 meas tran isup avg i(vsup) from=$&trec to=$&tstop
 let power_mw = -isup*vsup*1e3
 echo "power_mw = $&power_mw"
-let clk8 = v(clk8)
-let en = v(xdut.xcore.xlo.en)
-let da0 = v(xdut.xcore.xlo.da0)
-let da1 = v(xdut.xcore.xlo.da1)
-let da2 = v(xdut.xcore.xlo.da2)
-let da3 = v(xdut.xcore.xlo.da3)
-let db0 = v(xdut.xcore.xlo.db0)
-let db1 = v(xdut.xcore.xlo.db1)
-let db2 = v(xdut.xcore.xlo.db2)
-let db3 = v(xdut.xcore.xlo.db3)
 let ia0 = v(xdut.ia0)
 let ib0 = v(xdut.ib0)
 let lo = v(xdut.xcore.lo)
@@ -38,6 +28,6 @@ let sb1 = v(xdut.xcore.sb1)
 let sb2 = v(xdut.xcore.sb2)
 let sb3 = v(xdut.xcore.sb3)
 let flo_hz = 0 * time + flo
-wrdata tones_small.txt out emf clk8 en da0 da1 da2 da3 db0 db1 db2 db3 ia0 ib0 lo lob sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 flo_hz
+wrdata tones_small.txt out emf ia0 ib0 lo lob sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 flo_hz
 .endc
 .end

@@ -40,11 +40,6 @@ def synthetic_run(amplitude, phase, emf, offset=1 / 256, reads=16, gap=20e-12, d
     lob = 1.8 * (((time + PERIOD / 2) % PERIOD) < PERIOD / 2 - gap / 2)
     wave = {"time": time, "out": out, "emf": emf_wave, "ia0": ia0, "ib0": ib0, "lo": lo, "lob": lob}
     wave["flo_hz"] = np.full_like(time, FLO)
-    wave["clk8"] = 1.8 * (((time - instants[0] + 0.6e-9) % (8 * PERIOD)) < 4 * PERIOD)
-    wave["en"] = 1.8 * ((time % PERIOD) >= PERIOD / 2)
-    for k in range(4):
-        wave[f"da{k}"] = ramp_pulse(time, instants[0::2] + 8 * k * PERIOD, 8 * PERIOD)
-        wave[f"db{k}"] = ramp_pulse(time, instants[1::2] + 8 * k * PERIOD, 8 * PERIOD)
     for k in range(4):
         wave[f"sa{k}"] = ramp_pulse(time, instants[0::2] + (8 * k + 0.7) * PERIOD, 8 * PERIOD)
         wave[f"sb{k}"] = ramp_pulse(time, instants[1::2] + (8 * k + 0.7) * PERIOD, 8 * PERIOD)
@@ -164,77 +159,6 @@ def test_sint_edge_span_in_both_orders(early, late):
     second = 1.8 * (time > (20 + late) * PERIOD)
     span = fft.sint_edge_span(time, lo, [first, second], 0.9)
     assert span == pytest.approx((min(early, late), max(early, late)), abs=0.01)
-
-
-def arrival_case(delays, lead=0.2e-9, slots=6):
-    """clk8 rising `lead` ahead of every eighth closing edge, and one line edge per slot at each delay."""
-    time = np.arange(0, (slots + 2) * 8 * PERIOD, 1e-12)
-    enable = 1.8 * ((time % PERIOD) >= PERIOD / 2)
-    clk8 = 1.8 * (((time + lead) % (8 * PERIOD)) < 4 * PERIOD)
-    lines = []
-    for delay in delays:
-        edges = 8 * PERIOD * np.arange(1, slots + 1) + delay
-        lines.append(1.8 * (np.searchsorted(edges, time, side="right") % 2))
-    return time, clk8, enable, lines
-
-
-@pytest.mark.parametrize("delays", [(0.3e-9, 0.9e-9), (0.9e-9, 0.3e-9)])
-def test_int_arrival_known_answer_in_both_orders(delays):
-    time, clk8, enable, lines = arrival_case(delays)
-    early, late = fft.int_arrival(time, clk8, enable, lines, 0.9)
-    assert early == pytest.approx(0.3e-9, abs=2e-12)
-    assert late == pytest.approx(0.9e-9, abs=2e-12)
-
-
-def test_int_arrival_before_the_closing_edge_is_negative():
-    # launched by clk8 but reaching the latch 0.1 ns ahead of the edge that should close on it
-    time, clk8, enable, lines = arrival_case((-0.1e-9, 0.5e-9))
-    early, late = fft.int_arrival(time, clk8, enable, lines, 0.9)
-    assert early == pytest.approx(-0.1e-9, abs=2e-12)
-    assert late == pytest.approx(0.5e-9, abs=2e-12)
-
-
-def test_int_arrival_a_period_late_reads_past_the_window():
-    time, clk8, enable, lines = arrival_case((0.4e-9, PERIOD + 0.4e-9))
-    assert fft.int_arrival(time, clk8, enable, lines, 0.9)[1] == pytest.approx(PERIOD + 0.4e-9, abs=2e-12)
-
-
-def test_int_arrival_without_clk8_fails():
-    time, clk8, enable, lines = arrival_case((0.3e-9,))
-    with pytest.raises(fft.ReadoutError, match="clk8"):
-        fft.int_arrival(time, np.zeros_like(time), enable, lines, 0.9)
-
-
-def test_int_arrival_without_closing_edges_fails():
-    time, clk8, enable, lines = arrival_case((0.3e-9,))
-    with pytest.raises(fft.ReadoutError, match="closing"):
-        fft.int_arrival(time, clk8, np.full_like(time, 1.8), lines, 0.9)
-
-
-def test_int_arrival_without_line_edges_fails():
-    time, clk8, enable, _ = arrival_case((0.3e-9,))
-    with pytest.raises(fft.ReadoutError, match="no integrate-line edges"):
-        fft.int_arrival(time, clk8, enable, [np.zeros_like(time)], 0.9)
-
-
-def test_tones_without_the_enable_column_fails(tmp_path):
-    wave, _ = synthetic_run(0.008, 0.0, 0.008)
-    del wave["en"]
-    for name in ("tones_small.txt", "tones_core_small.txt", "tones_large.txt", "tones_blocked.txt"):
-        write(tmp_path / name, wave)
-    result = run_script("tones", "--dir", str(tmp_path))
-    assert (result.returncode, "no column 'en'" in result.stderr) == (1, True)
-
-
-def test_tones_prints_the_arrival(tmp_path):
-    wave, _ = synthetic_run(0.008, 0.0, 0.008)
-    for name in ("tones_small.txt", "tones_core_small.txt", "tones_large.txt", "tones_blocked.txt"):
-        write(tmp_path / name, wave)
-    result = run_script("tones", "--dir", str(tmp_path))
-    assert result.returncode == 0, result.stderr
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    # the synthetic lines move 0.6 ns after clk8, which rises 0.6 ns ahead of a closing edge
-    assert float(figures["int_arrival_early_ns"]) == pytest.approx(0.0, abs=0.03)
 
 
 def test_tones_prints_the_lo_rate(tmp_path):
