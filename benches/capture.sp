@@ -64,7 +64,8 @@ Xcopy copy_lo_in copy_ia0 copy_ia1 copy_ia2 copy_ia3 copy_ib0 copy_ib1 copy_ib2 
 + copy_sa0 copy_sa1 copy_sa2 copy_sa3 copy_sb0 copy_sb1 copy_sb2 copy_sb3 vdd 0 mixer_lo_driver
 Xcopy_gates copy_lo copy_lob copy_sa0 copy_sa1 copy_sa2 copy_sa3 copy_sb0 copy_sb1 copy_sb2 copy_sb3 vcm bank_gates
 
-* Bank switch gates and their routes, as in the LO driver block bench
+* Bank switch gates and their routes
+* Each S_int line carries its 5 fF route and up to 30 fF of wiring inside the drawn bank (its extraction)
 .subckt bank_gates lo lob sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 vcm
 XSLO vcm lo vcm 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
 XSLOB vcm lob vcm 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
@@ -78,14 +79,14 @@ XSB0 vcm sb0 vcm 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1
 XSB1 vcm sb1 vcm 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
 XSB2 vcm sb2 vcm 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
 XSB3 vcm sb3 vcm 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
-Csa0 sa0 0 15f
-Csa1 sa1 0 15f
-Csa2 sa2 0 15f
-Csa3 sa3 0 15f
-Csb0 sb0 0 15f
-Csb1 sb1 0 15f
-Csb2 sb2 0 15f
-Csb3 sb3 0 15f
+Csa0 sa0 0 35f
+Csa1 sa1 0 35f
+Csa2 sa2 0 35f
+Csa3 sa3 0 35f
+Csb0 sb0 0 35f
+Csb1 sb1 0 35f
+Csb2 sb2 0 35f
+Csb3 sb3 0 35f
 .ends bank_gates
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
