@@ -17,7 +17,7 @@ Port        Direction  Function
 ==========  =========  ==================================================================
 ``rf_in``   input      RF input, AC coupled, to be driven from 50 ohm and terminated in 50 ohm
 ``lo_in``   input      LO, CMOS square wave, 470 to 770 MHz, 50% duty
-``clk8``    input      LO/8, CMOS, at most 96.25 MHz, rising 0.2 ns ahead of a rising ``lo_in``
+``clk8``    input      LO/8, CMOS, at most 96.25 MHz, rising 0.15 to 0.25 ns ahead of a rising ``lo_in``
 ``rst_n``   input      active-low reset of the rotation, asynchronous
 ``out``     output     IF output, the voltage on Cb, valid at the start of slots 0 and 4
 ``vdd``     supply     1.62 to 1.98 V
@@ -50,10 +50,13 @@ the middle of the second. Cb holds one output sample from the end of each dump t
 next, so ``out`` is read at the start of slots 0 and 4, once every 32 LO cycles. The first samples
 after reset carry the settling of the two IIR stages, about 35 windows (280 LO cycles) to 1%.
 
-The integrate lines change on the rising edge of ``clk8`` and reach the integrate switches through
-latches in the LO driver that are open only while ``lo`` is low. Each line must reach its latch 0.1 to
-1.2 ns after the latch closes, which keeps it clear of every closing edge from 470 to 770 MHz. That
-window holds only with ``clk8`` 0.2 ns ahead of ``lo_in``, so the clock source must keep this lead.
+The integrate lines change on the rising edge of ``clk8``. The LO driver captures each line in a
+master-slave stage on the falling edge of ``lo`` that follows the first rising edge of ``lo_in`` after
+the ``clk8`` edge, and moves its integrate switch a fixed delay into LO-low, whatever the line's
+arrival. The ``capture`` bench holds at least 0.15 ns of setup and hold margin at that edge, and
+every S_int edge at least 50 ps after S_lo opens and 0.15 ns before it closes, at every corner, at
+470, 667 and 770 MHz, with ``clk8`` leading ``lo_in`` by 0.15 to 0.25 ns. The clock source must keep
+the lead inside that window.
 
 Transfer function
 -----------------

@@ -58,13 +58,28 @@ Device units
 Benches without the sequencer
    The plan runs ``alias`` and ``linearity`` on the whole circuit. They run on ``mixer_core``, the
    top level without the sequencer, with the integrate, dump and reset lines driven from sources that
-   follow the rotation table with the sequencer's clock-to-output at tt (0.3 ns after ``clk8``, as
-   ``tones`` sees it) through 50 ohm. The sequencer's standard cells cost three quarters of a
-   whole-circuit transient (see Run time), and these two benches hold 26 of the 38 transients of a sign-off
-   run, so the whole circuit would need about 210 core-minutes against a CI budget of 150. The
-   rejection rows name the bank, the transconductor and the LO driver, none of which changes here, and
-   the LO driver's latches still retime the lines. The sequencer's own timing is judged by ``tones``
-   (the S_int edge position) and ``sequencer_cells``.
+   follow the rotation table through 50 ohm. The sources take the clock-to-output and the 10 to 90%
+   edges of the sequencer's cells at the corner being run, from ``sequencer_cells`` with 15 fF on each
+   integrate line and 40 fF on each dump and reset line:
+
+   ========  ====================  ====================  =====================  =====================
+   Corner    Integrate, rise       Integrate, fall       Dump/reset, rise       Dump/reset, fall
+   ========  ====================  ====================  =====================  =====================
+   tt        0.319 ns, 322 ps      0.281 ns, 141 ps      0.644 ns, 624 ps       0.397 ns, 250 ps
+   ss_cold   0.530 ns, 529 ps      0.441 ns, 169 ps      1.162 ns, 1051 ps      0.597 ns, 301 ps
+   ff_hot    0.252 ns, 276 ps      0.209 ns, 123 ps      0.489 ns, 525 ps       0.307 ns, 215 ps
+   ========  ====================  ====================  =====================  =====================
+
+   These are from ``signoff sim signoff/mixer.toml sequencer_cells`` at commit e937f5d (schematic
+   cells). The fixture picks its row by the run's temperature and supply and stops on any other
+   corner, so a new corner needs its row first. ``tones`` keeps one whole-circuit transient for the
+   small-signal gain, the power and the LO edges, and takes its drops from three transients of the
+   core against the core's own small-signal gain, which agrees with the whole circuit's to 0.003 dB at
+   tt (11.199 and 11.203 dB at 770 MHz, 15.454 and 15.456 dB at 470 MHz, ``signoff sim
+   signoff/mixer.toml tones --corner tt``). The sequencer's cells cost three quarters of a
+   whole-circuit transient (see Run time), so the whole circuit in every run would need about
+   210 core-minutes against a CI budget of 150. The sequencer's own timing into the LO driver is
+   judged by ``capture`` and ``sequencer_cells``.
 
 Design failures
 ---------------
@@ -221,6 +236,37 @@ Design failures
     0.0008 at ff_hot, so any capacitance added to a Cr later must be paid back on Ch.
 23. **Two-cut via3 on a narrow bus.** The 0.5 um Cr buses first took a two-cut via3, which failed DRC
     (via3.4 in KLayout, via3.5 in Magic). They take a single via3.
+24. **Integrate lines captured while the latches were open.** The first release passed each line
+    through a delay stage into a latch that was transparent while ``lo`` was low. At ss_cold and
+    770 MHz the latest line reached its latch 1.04 ns after the closing edge, inside LO-low, so the
+    latch did no retiming and the S_int edge fell where the line arrived, at 0.86 of the LO cycle. A
+    line 40 ps later would have been captured part-way (a split sample), and from 1.10 ns its S_int
+    slipped a whole cycle (windows of 9 and 7 samples). The window of 0.1 to 1.2 ns had left out the
+    latch's own setup time at ss_cold. Each line now goes through a master-slave stage: the master gate
+    is open through LO-high and closes as ``lo`` falls, and the slave opens behind ``lob``, so every
+    S_int moves a fixed delay into LO-low whatever the line's arrival. The delay stages are gone.
+    ``capture`` gives setup margins of 0.59 ns or more and hold margins of 0.37 ns or more over the
+    corners, rates and leads of its rows (``signoff sim signoff/mixer.toml capture``, schematic).
+25. **S_int handover.** The first capture clocks took one inverter from ``xb`` and ``yb`` to the nfet
+    sides of the gates, with the pfet sides a stage behind. The rising S_int then led the falling one,
+    and the two gates of a handover overlapped at 0.8 V by 44 ps at tt and ff_hot and 51 ps at
+    ss_cold, because the nfet side opens first and a rising slave node waits for its pfet against the
+    keeper. A chain of three inverters now puts the pfet side one inverter ahead, and the two gates
+    cross 0.8 V within 20 ps of each other. Clocks taken from the NOR nodes fixed the order too but
+    widened the lo/lob gap by 15 ps at tt and cost 1.3% of duty.
+26. **S_int edge late with the bank's wiring.** With 15 fF on each S_int line, as in the LO driver's
+    block bench, the last S_int edge ended 0.258 ns before ``lo`` rose at ss_cold. The drawn bank puts
+    up to 30 fF of wiring on each line besides its 5 fF route, and with 35 fF the margin fell to
+    0.184 ns against the row's 0.15 ns. The slave gates (1.5/3 um) and output stages (4.5/7.5 um) are
+    now 1.5 times larger, which gives 0.213 ns (``signoff sim signoff/mixer.toml capture --corner
+    ss_cold``, schematic).
+27. **Capture bench run time.** The first ``capture`` deck took 4 minutes a run, with a 5 ps step
+    limit and the characterisation copy of the driver evaluated at every step. A 20 ps limit stays
+    within 1.3 ps of the 5 ps figures, and KLU with device bypass moves no figure by 0.1 ps, which
+    brings a run to about a minute.
+28. **S_int search of the block bench.** ``lo_driver_block`` read an S_int edge at -71% of the cycle at
+    ff_hot, because a capture stage can come out of the operating point high and its first fall was
+    taken for an edge. The search now starts half a cycle early.
 
 Bank layout
 -----------

@@ -13,7 +13,7 @@ IP.
  rf_in --Cin--+--[cascoded inverter gm]--+--Cc-- tap --[S_lo]-- hist --+-- Ch
               +-----------Rf-------------+        |                    +--[S_int A1..A4, B1..B4]-- Cr x8 --[S_dump]-- out (Cb)
                                                   +--[S_lob]-- vcm                                    +--[S_rst]-- vcm
- lo_in --[LO driver: non-overlapping lo/lob, integrate-line latches]--> lo, lob, sa[3:0], sb[3:0]
+ lo_in --[LO driver: non-overlapping lo/lob, integrate-line capture]--> lo, lob, sa[3:0], sb[3:0]
  clk8, rst_n --[rotation sequencer, sky130_fd_sc_hd]--> int_a[3:0] int_b[3:0] dump_a dump_b rst_a rst_b
  [vcm reference] --> vcm
 ```
@@ -21,15 +21,15 @@ IP.
 | Block | File | Contents |
 |---|---|---|
 | `mixer_gm` | spice/mixer_gm.spice | cascoded complementary inverter, low-Vt input pair, Rf self-bias of the nfet, pfet from a current reference, Cin, Cc |
-| `mixer_lo_driver` | spice/mixer_lo_driver.spice | non-overlapping lo/lob chains, and eight integrate-line latches behind delay stages |
+| `mixer_lo_driver` | spice/mixer_lo_driver.spice | non-overlapping lo/lob chains, and eight master-slave stages that capture the integrate lines on the falling edge of lo |
 | `mixer_bank` | spice/mixer_bank.spice, layout/mixer_bank.py | S_lo, S_lob, S_int, S_dump, S_rst, Ch = 7 Cr, 8 Cr of 2 pF, Cb = 4 Cr; drawn as a common-centroid MIM array |
-| `mixer_vcm` | spice/mixer_vcm.spice | poly divider, flipped voltage follower, decoupling |
+| `mixer_vcm` | spice/mixer_vcm.spice | poly divider, flipped voltage follower with a class-AB pull-up, decoupling |
 | `mixer_sequencer` | rtl/mixer_sequencer.sv, flow/ | rotation sequencer, synthesised onto sky130_fd_sc_hd by the build, and placed and routed by the OpenROAD flow |
 | `mixer` | spice/mixer.spice | top level, with the estimated wire loads between the blocks in spice/mixer_wires.spice |
 | `mixer_model` | model/mixer_model.sv | real-number model of the transconductor and the bank, for Icarus |
 
 The top-level ports are `rf_in lo_in clk8 rst_n out vdd vss`. `clk8` is LO/8 (at most 96.25 MHz) and
-rises 0.2 ns ahead of a rising edge of `lo_in`.
+rises 0.15 to 0.25 ns ahead of a rising edge of `lo_in`.
 
 The bank is drawn by `layout/mixer_bank.py`, a short klayout.db script that the build runs into
 build/gds/. The 76 MIM units sit in a 10 by 8 core inside a ring of dummies, mirrored about both axes so
