@@ -338,35 +338,38 @@ outputs have these windows in ns, measured from the edge of ``clk8`` at the sequ
 ======================================  =======  ===========  ========================================
 Outputs                                 Edge     Window       Output delays
 ======================================  =======  ===========  ========================================
-``int_a[3:0]``, ``int_b[3:0]``          rising   0.2 to 1.2   -max 10.390 - 1.2 = 9.190, -min -0.2
+``int_a[3:0]``, ``int_b[3:0]``          rising   0 to 1.077   -max 10.390 - 1.077 = 9.313, -min 0 
 ``dump_a``, ``dump_b``, ``rst_a``,      falling  0 to 3.0     -max 10.390 - 3.0 = 7.390, -min 0
 ``rst_b``
 ======================================  =======  ===========  ========================================
 
-The integrate window comes from the latches of the LO driver. ``clk8`` rises 0.2 ns ahead of
-``lo_in``, and each line must reach its latch 0.1 to 1.2 ns after the latch closes (rows
-``int_arrival_early`` and ``int_arrival_late``). Between the two sit the LO driver's delay to the
-latch enable and the delay stage of the line (note 15), which together leave the sequencer 0.2 to
-1.2 ns of clock-to-output. For example, at tt the sequencer's 0.27 to 0.33 ns give arrivals of 0.40 to
-0.49 ns in ``tones``.
+The integrate window comes from the capture window that ``capture`` measures. The LO driver captures
+each line on the falling edge of its master clock after the first rising edge of ``lo_in`` that
+follows the launching ``clk8`` edge, and ``clk8`` leads ``lo_in`` by 0.15 to 0.25 ns. At 770 MHz, the
+rate with the least room, that edge comes 1.086 ns after ``lo_in`` at ss_cold with a setup time of
+0.159 ns, and 0.896 ns after it at ff_hot with a hold time of -0.039 ns. A line may therefore change
+from 0.25 + 0.896 - 1.299 - 0.039 = -0.19 ns to 0.15 + 1.086 - 0.159 = 1.077 ns after ``clk8``, and
+the window is 0 to 1.077 ns. The capture rows hold a further 0.15 ns of margin on each side with the
+sequencer's cells in SPICE, which put the latest line 0.53 ns after ``clk8`` at ss_cold. The slow
+Liberty puts the same line about 0.97 ns after it (1.077 ns less its setup slack). With the margin
+inside the window as well (0.927 ns), the flow gave a setup slack of -0.040 ns at the slow corner, so
+the window leaves the margin to the Liberty's pessimism and the derate. By the slow Liberty alone the
+latest line would keep 0.11 ns of margin at the capture edge instead of 0.15 ns.
 
-``signoff sim signoff/mixer.toml flow`` on commit 919886c gave these figures, which meet the rows
-``flow_setup``, ``flow_hold`` and ``flow_route``:
+``sh flow/run.sh`` on commit 1603bda gave these slacks, which meet the rows ``flow_setup``,
+``flow_hold`` and ``flow_route``:
 
-=======  ===========  ==========  ================================  =============================
-Corner   Setup slack  Hold slack  Integrate lines, clock-to-output  Dump and reset lines
-=======  ===========  ==========  ================================  =============================
-slow     0.254 ns     0.068 ns    0.84 to 0.95 ns (latest)          1.46 to 1.50 ns (latest)
-fast     0.892 ns     0.029 ns    0.23 to 0.27 ns (earliest)        0.25 ns (earliest)
-=======  ===========  ==========  ================================  =============================
+=======  ===========  ==========
+Corner   Setup slack  Hold slack
+=======  ===========  ==========
+slow     0.107 ns     0.072 ns
+fast     0.765 ns     0.121 ns
+=======  ===========  ==========
 
-The detailed router left no violation. The worst setup path is ``int_a[2]`` at the slow corner, and
-the worst hold path is ``int_b[3]`` at the fast corner, which drives only its port. The hold repair
-found ``int_b[3]`` inside its 0.05 ns margin but inserted nothing (RSZ-0064), because a buffer
-into 12 fF takes longer at the slow corner than the 0.30 ns of setup slack that the line has left
-there after the margin. The run took 60 s of wall time and 72 s of CPU time with ``NUM_CORES`` = 2,
-of which the flow's own steps took 33 s. The flow's ``check_setup`` warns that ``rst_n`` has no
-input delay, which is expected for a false path.
+The detailed router left no violation, and the repair after the clock tree found no setup or hold
+violation to mend (RSZ-0098, RSZ-0033). Under the first release's window (-0.2 to 1.2 ns) the hold
+repair had found ``int_b[3]`` inside its 0.05 ns margin at the fast corner. The flow's
+``check_setup`` warns that ``rst_n`` has no input delay, which is expected for a false path.
 
 Two settings depart from the stock flow, and each came from a failed attempt:
 
