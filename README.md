@@ -65,14 +65,16 @@ ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passive
 
 The bank's configuration also holds the drawn bank to zero DRC errors in the kit's KLayout deck and
 in Magic, and to an LVS match, and its planted fault (a spare unit wired to `hist`) is caught by LVS.
-The mixer's three planted faults are caught as well: the transconductor without its start-up device
+The mixer's four planted faults are caught as well: the transconductor without its start-up device
 by `startup`, a Ch unit left out of the bank (schematic and layout alike, so LVS matches) by the
-filter ratio a of `model_blocks`, and dump and reset registered on the rising edge of `clk8` by
-`sequencer`.
+filter ratio a of `model_blocks`, dump and reset registered on the rising edge of `clk8` by
+`sequencer`, and the capture stages clocked from swapped LO phases by `capture`.
 
-`alias` and `linearity` run on the analog core with the sequencer's outputs from sources, and `tones`
-on the whole circuit with the sequencer as standard cells. The design notes give the reasons and
-compare the two. The crossing corners, run once outside CI, are in their own document (Crossing
+`alias`, `linearity` and the large-signal runs of `tones` use the analog core with the sequencer's
+outputs from sources, which follow the clock-to-output and edges of the sequencer's cells at the
+corner being run. `tones` runs the whole circuit, with the sequencer as standard cells, for its gain,
+power and LO edges, and `capture` runs the sequencer's cells into the LO driver. The design notes give
+the reasons and compare the two. The crossing corners, run once outside CI, are in their own document (Crossing
 corners), and every row is met there too.
 
 ## Use
@@ -97,7 +99,8 @@ make datasheet RUN="..."   # the datasheet's table and plots, from a finished si
 
 `.ci/run` installs what it uses, builds everything from source (the sequencer netlist and the bank's
 GDS), runs `make test`, then `signoff run` on signoff/bank.toml and signoff/mixer.toml, and prints the
-pending list, its wall time and the core count.
+pending list, its wall time, the core count and the CPU-minutes of each bench and check (sampled each
+second by scripts/cpu_by_bench.py, so a little low).
 While designing, run one bench at one corner, for example
 `signoff sim signoff/mixer.toml gm_block --corner ss_cold`.
 
