@@ -163,3 +163,74 @@ on their own at tt.
      - none
      - ``bank_alias`` of the bank's own configuration holds the drawn bank to 25 dB at every corner
        (row ``bank_rejection``), and ``vcm_block`` holds the reference (row ``vcm_impedance``).
+
+The first release (commit 77be093) was read again as a design review after it signed off, with
+sweeps of the line arrival, the reset of the reference from both sides, runs of ``alias`` at the
+outer corners, synthetic records read at the wrong rate and the bank's extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 26 26
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 13
+     - blocker
+     - At ss_cold and 770 MHz the integrate lines reached the LO driver's latches while they were
+       open, so the latches did no retiming and S_int moved where the line arrived, at 0.86 of the LO
+       cycle for the latest line (1.04 ns after the closing edge). A line at 1.08 ns was captured
+       part-way and split a sample, and from 1.10 ns the S_int edge slipped a cycle and two windows got
+       9 and 7 samples. 40 ps of margin, which no row saw. The 0.1 to 1.2 ns window had left out the
+       latch's setup time at ss_cold.
+     - Each line is captured in a master-slave stage on the falling edge of ``lo``, so every S_int
+       edge falls a fixed delay into LO-low whatever the line's arrival. The flow's integrate window
+       is derived from the capture window (0 to 1.077 ns after ``clk8``), and ``clk8`` has its input
+       transition in the flow.
+     - ``capture`` (the sequencer's cells into the LO driver, one rotation a run) at every corner
+       with the ``clk8`` lead at 0.15 and 0.25 ns at 770 MHz, and at 470 and 667 MHz where the margins
+       are least: rows ``capture_setup``, ``capture_hold``, ``sint_after_open``,
+       ``sint_before_close``, ``capture_setup_low_rate`` and ``capture_hold_low_rate``. The planted
+       fault ``capture_clocks_swapped`` (master and slave clocks from the wrong phases) fails
+       ``sint_after_open``.
+   * - 14
+     - major
+     - The flipped follower sourced only the current of its pull-up resistor. Four Cr reset from
+       ``vcm`` - 0.2 V at ss_cold were left 12.7 mV off at the end of the 770 MHz slot, against 3 mV,
+       and from ``vcm`` + 0.15 V only 0.03 mV, so the error was one-sided (even order). No row failed
+       because ``out`` swings only 72 to 103 mV at -22 dBm.
+     - A class-AB pull-up, driven from the follower's shunt node through 1.8 pF, sources up to
+       0.64 mA, and the 32 pF of decoupling is placed at the bank's ``vcm`` entry. Residual 0.24 to
+       0.40 mV over the corners.
+     - ``vcm_reset`` resets four Cr from ``vcm`` - 0.25 V and from ``vcm`` + 0.25 V at every corner
+       (row ``vcm_reset``, at most 3 mV); ``vcm_impedance``, ``stability`` and ``startup`` still hold
+       the reference.
+   * - 15
+     - major
+     - Rejection was held at typical only, with mismatch, and the analog-core fixture drove its lines
+       with tt timing at every corner. Nominal runs gave 32.0 dB at ss_cold and 30.7 dB at ff_hot, so
+       nothing failed, but a regression there would have passed.
+     - The core fixture takes the clock-to-output and edge times of the sequencer's cells at the
+       corner being run (``sequencer_cells``), and stops on a corner that has no timing.
+     - Rows ``rejection_ss_cold`` and ``rejection_ff_hot`` on ``alias`` (at least 25 dB, nominal).
+   * - 16
+     - major
+     - The read-out took the LO rate from the spacing of its reads, so a synthetic record read every
+       16 LO cycles gave +53.2 dB and passed ``function``, and nothing held the 470 MHz rows to 470 MHz.
+     - Every record carries the deck's ``flo``, and the read-out fails when the read spacing gives a
+       rate more than 0.1% away from it.
+     - Read-out tests at half the rate, at 470 MHz against a 770 MHz deck and 0.15% off; rows
+       ``flo_770`` and ``flo_470`` on ``tones.flo_mhz``.
+   * - 17
+     - major
+     - The units were common-centroid but the routes were not: Cr-to-``hist`` coupling ran from 8.1 to
+       30.9 fF, Cr-to-``out`` from 6.0 to 27.4 fF, and the eight Cr totals spread by 1.2%, forty times
+       the random MIM mismatch. The extraction had no resistance.
+     - ``hist`` is fed from the middle of the spine, every Cr track has the same length with a ``vss``
+       shield on each side, and every Cr bus is crossed by the same risers. The spread is 0.07 to
+       0.08%. One RC extraction gave 30.77 dB against 31.06 dB with capacitance only.
+     - ``bank_caps`` on the extracted bank (row ``cr_spread``, at most 0.3%, in the bank's
+       configuration); the RC run is recorded in the design notes (Bank layout).
+
