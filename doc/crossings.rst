@@ -9,6 +9,13 @@ the two move apart. The crossing corners pull them apart. We run the shortest be
 four such corners, and ``tones`` at 667 MHz, where a late integrate line would come closest to the next
 closing of the latches. They are run once by hand and never in CI, and they gate nothing.
 
+These runs belong to the first release. The second release captures the integrate lines on an LO
+edge (the ``capture`` rows replace the arrival rows below), gives the vcm reference a class-AB
+pull-up and rewires the bank, and none of that has been run at these corners yet. ``tones`` now takes
+its drops from the analog core, whose fixture holds the sequencer's timing for the three sign-off
+corners only and stops at any other, so its crossing runs need a timing row for each crossing corner
+first.
+
 Every figure below was made on commit c2dcf87 by ``scripts/run_crossings.sh``, on the schematic of the
 transconductor, the LO driver, the vcm reference and the sequencer's cells, with the drawn bank
 extracted. The script runs each bench as

@@ -33,13 +33,13 @@ Reference-biased pfet input
    well. The drain now sits at the nfet gate, which gives the pfet cascode enough headroom, so the
    drain level shift of note 2 (``XMPSH``) is gone.
 
-Integrate-line delay
-   The plan sets the arrival of the integrate lines at the latches with the buffering of the lines in
-   the sequencer. The delay sits in the LO driver instead, one long-channel stage ahead of each latch
-   (note 15). The sequencer's cells spread by 2.4 times from ff_hot to ss_cold (a clock-to-output of
-   0.49 to 1.16 ns in ``sequencer_cells``) and a minimum-length inverter into MIM by 2.7 times, against
-   2.0 for the stage at L = 0.5 um (exploratory deck, not kept), so the long channel leaves more of the
-   window as margin. The sequencer also keeps its dozen flops.
+Integrate-line capture
+   The plan times the arrival of the integrate lines at the LO driver's latches with the buffering of
+   the lines in the sequencer. The first release put a long-channel delay stage ahead of each latch
+   instead (note 15), and the second release replaced both with a master-slave stage that captures
+   each line on the falling edge of ``lo`` (note 24), so the S_int edges no longer depend on the
+   sequencer's clock-to-output inside the window of the ``capture`` rows. The sequencer keeps its
+   dozen flops.
 
 History reset
    The plan resets Cb and every Cr but not Ch. The bank now has a series pair of 4 um nfets from
@@ -463,15 +463,12 @@ Observations not yet acted on
 -----------------------------
 
 The S_int gates make before they break in LO-low, where ``hist`` is isolated from the
-transconductor, so the overlap only lets the closing Cr share a little charge with the opening one. At
-0.8 V, ``tones`` reads an overlap of up to 14 ps at tt, 25 ps at ff_hot and 69 ps at ss_cold, and
-``lo_driver_block`` up to 4, 12 and 127 ps, its lines being spread over 0.3 ns on purpose (both
-schematic transconductor and LO driver, drawn bank extracted for ``tones``). At tt and ff_hot the
-lines reach the latches while they are closed and leave together when they open. At ss_cold they
-arrive in LO-low, while the latches are open, so the 0.2 ns by which the sequencer's outputs differ
-there reaches the S_int gates. The alias tone costs nothing for it: the ``alias`` deck run once on
-the whole circuit instead of the core gave 31.77 dB at ss_cold and 31.16 dB at tt (exploratory
-deck with ``mixer_fixture.inc``, not kept, one nominal sample each, drawn bank extracted).
+transconductor, so the overlap only lets the closing Cr share a little charge with the opening one.
+With the master-slave capture every S_int moves a fixed delay after ``lo`` falls, and the two gates of
+a handover cross 0.8 V within 10 to 14 ps of each other over the corners (``signoff sim
+signoff/mixer.toml lo_driver_block`` on the LO driver of commit 1603bda, schematic). In the first
+release, whose latches were open when the lines arrived at ss_cold, the overlap reached 69 ps there in
+``tones``, and the alias tone still lost nothing for it.
 
 The multi-finger switches give the drain perimeter without the gate edges (``pd=1.16`` for the 20 um
 S_lo), while the kit's models take perimeters with the gate edge (permod = 1), and Magic reads 31.74 um

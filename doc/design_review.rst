@@ -120,9 +120,10 @@ Two more cases came from a later reading of the plan and the specification, agai
        follows its ``clk8`` edge, at every corner. A long-channel delay stage ahead of each latch puts
        the edges 0.20 to 1.04 ns after it from ff_hot to ss_cold (``tones`` in the CI run of commit
        3e6c8f2, schematic LO driver and sequencer, drawn bank extracted).
-     - ``tones`` prints ``int_arrival_early_ns`` and ``int_arrival_late_ns`` at every corner, held by
-       the rows ``int_arrival_early`` and ``int_arrival_late``. ``tones`` at tt and ss_cold with
-       ``flo`` = 667e6 in the crossing runs.
+     - ``tones`` printed ``int_arrival_early_ns`` and ``int_arrival_late_ns`` at every corner, held by
+       the rows ``int_arrival_early`` and ``int_arrival_late``, with ``tones`` at tt and ss_cold with
+       ``flo`` = 667e6 in the crossing runs. The window proved wrong (finding 13), and the ``capture``
+       rows have replaced these rows.
    * - 10
      - major
      - ``rejection`` ran at 770 MHz only, while the leakage term T/(4 ro) grows from 22 to 36 fF at

@@ -13,7 +13,10 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 
 # What each bench simulates
 VIEWS = {
-    "tones": "schematic, bank extracted",
+    "tones": "schematic, bank extracted; drops on the analog core",
+    "capture": "standard-cell transistors into the LO driver schematic",
+    "vcm_reset": "schematic",
+    "bank_caps": "extracted layout",
     "alias": "schematic, bank extracted, mismatch",
     "linearity": "schematic, bank extracted",
     "model": "model against schematic with bank extracted",
@@ -67,8 +70,8 @@ def worst(row, numbers):
     return min(numbers) if "min" in row else max(numbers)
 
 
-def corner_cells(row, entries):
-    """One cell per corner: the value, or the worst and range of the mismatch samples."""
+def corner_cells(row, entries, kind="samples"):
+    """One cell per corner: the value, or the worst and range of its mismatch samples or runs."""
     cells = {}
     for corner in CORNERS:
         numbers = [value for where, value in entries if where.split()[0] == corner]
@@ -77,8 +80,16 @@ def corner_cells(row, entries):
         elif len(numbers) == 1:
             cells[corner] = f"{numbers[0]:.4g}"
         else:
-            cells[corner] = f"{worst(row, numbers):.4g} ({len(numbers)} samples, {min(numbers):.4g} to {max(numbers):.4g})"
+            cells[corner] = f"{worst(row, numbers):.4g} ({len(numbers)} {kind}, {min(numbers):.4g} to {max(numbers):.4g})"
     return cells
+
+
+def at_text(key, value):
+    """A row's run condition in words, such as "lead 0.15 and 0.25 ns"."""
+    values = value if isinstance(value, list) else [value]
+    if key == "lead":
+        return "lead " + " and ".join(f"{number * 1e9:g}" for number in values) + " ns"
+    return f"{key} " + " and ".join(f"{number:g}" for number in values)
 
 
 def table(rows, values):
@@ -90,11 +101,11 @@ def table(rows, values):
         about = row.get("about", row["name"])
         for key, value in row.get("at", {}).items():
             if key != "flo":
-                about += f", {key} {value:g}"
+                about += ", " + at_text(key, value)
         if entries is None:
             cells = {corner: ("not run" if corner in row.get("corners", CORNERS) else "") for corner in CORNERS}
         else:
-            cells = corner_cells(row, entries)
+            cells = corner_cells(row, entries, "samples" if row.get("samples") else "runs")
         lines.append([f"{row['name']}: {about}", limit_text(row), row.get("unit", ""),
                       cells["tt"], cells["ss_cold"], cells["ff_hot"], VIEWS.get(bench, "schematic")])
     widths = [max(len(header[k]), *(len(line[k]) for line in lines)) for k in range(len(header))]

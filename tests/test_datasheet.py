@@ -33,6 +33,18 @@ def test_samples_and_corners():
     assert cells["ff_hot"] == ""
 
 
+@pytest.mark.parametrize("order", [[0.59, 0.69], [0.69, 0.59]])
+def test_runs_at_two_leads_give_the_worst(order):
+    entries = [(f"ss_cold lead={lead:g}", value) for lead, value in zip((1.5e-10, 2.5e-10), order)]
+    cells = datasheet.corner_cells({"min": 0.15}, entries, "runs")
+    assert cells["ss_cold"] == "0.59 (2 runs, 0.59 to 0.69)"
+
+
+def test_run_conditions_in_words():
+    assert datasheet.at_text("lead", [0.15e-9, 0.25e-9]) == "lead 0.15 and 0.25 ns"
+    assert datasheet.at_text("vdd", 1.7) == "vdd 1.7"
+
+
 def test_record_with_a_garbled_line_fails(tmp_path):
     path = tmp_path / "record.txt"
     path.write_text("# title\noffset_bins  model_db\n1  11.2\n2  x\n")

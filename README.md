@@ -42,9 +42,10 @@ about 302 by 269 um.
 
 The datasheet (doc/datasheet.rst) gives every row at every corner, with its view, and the plots of
 the filter response, the blocker sweep and the gain over the corners. Its figures come from one CI
-run on 2026-12-23 of commit 82d17a6 (`.ci/run` on a clean clone, which calls `signoff run` on
-signoff/bank.toml and signoff/mixer.toml). Both configurations ended in SIGNOFF PASS. The pending
-list then held only the datasheet itself, which was filled from that run. The run took 21.6 minutes on 8 cores and 120 CPU-minutes in all.
+run on 2026-12-23 of commit b6d1cdf (`.ci/run` on a clean clone with an empty HOME, which calls
+`signoff run` on signoff/bank.toml and signoff/mixer.toml). Both configurations ended in SIGNOFF
+PASS, and the pending list was empty. The run took 20.1 minutes on 8 cores and 123 CPU-minutes in
+all, of which `tones` took 44, `alias` 42 and `capture` 10.
 
 The bank is simulated from its drawn layout, extracted (capacitance only), in every bench of the
 mixer that uses it and in its own bench. The transconductor, the LO driver, the vcm reference and
@@ -53,14 +54,19 @@ ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passive
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Conversion gain, -45 dBm, 770 MHz | at least 6 dB | 11.20 | 9.19 | 12.32 |
+| Conversion gain, -45 dBm, 770 MHz | at least 6 dB | 11.20 | 9.24 | 12.36 |
 | Conversion gain, -45 dBm, 470 MHz | at least 6 dB | 15.45 | | |
-| Worst gain drop (-22 dBm, or -30 dBm blocker), 770 and 470 MHz | within 1 dB | 0.084 | 0.097 | 0.047 |
-| Alias rejection, 5 mismatch samples, 770 / 470 MHz | at least 25 dB | 31.19 / 30.61 | | |
-| Supply power, 770 MHz | at most 15 mW | 2.63 | | |
-| Model less transistors, gain | within 1 dB | -0.05 | +0.07 | +0.02 |
-| Sequencer flow, setup / hold slack (slow and fast Liberty), route violations | at least 0 ns, 0 | 0.254 / 0.029 ns, 0 | | |
-| IIP3, stretch | at least -10 dBm | -0.63 | -3.56 | +0.08 |
+| Worst gain drop (-22 dBm, or -30 dBm blocker), 770 and 470 MHz | within 1 dB | 0.059 | 0.064 | 0.040 |
+| Alias rejection, 5 mismatch samples, 770 / 470 MHz | at least 25 dB | 31.01 / 30.57 | | |
+| Alias rejection, nominal, 770 MHz | at least 25 dB | | 31.69 | 30.93 |
+| Supply power, 770 MHz | at most 15 mW | 2.79 | | |
+| Integrate-line capture, worst setup / hold margin, leads 0.15 and 0.25 ns, 470 to 770 MHz | at least 0.15 ns | 0.70 / 0.39 | 0.59 / 0.42 | 0.73 / 0.37 |
+| S_int edge after S_lo opens / before it closes | at least 50 ps / 0.15 ns | 236 / 0.35 | 356 / 0.21 | 177 / 0.41 |
+| Reset residual of vcm, four Cr from vcm +/- 0.25 V | at most 3 mV | 0.40 | 0.23 | 0.34 |
+| Spread of the eight Cr totals, extracted bank | at most 0.3% | 0.078 | 0.070 | 0.083 |
+| Model less transistors, gain | within 1 dB | -0.04 | +0.03 | -0.04 |
+| Sequencer flow, setup / hold slack (slow and fast Liberty), route violations | at least 0 ns, 0 | 0.107 / 0.072 ns, 0 | | |
+| IIP3, stretch | at least -10 dBm | -2.76 | -4.60 | -2.58 |
 | Noise figure estimate, stretch | at most 16.5 dB | 13.43 | 12.91 | 13.92 |
 
 The bank's configuration also holds the drawn bank to zero DRC errors in the kit's KLayout deck and
