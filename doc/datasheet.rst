@@ -74,8 +74,8 @@ charge on ``hist`` every LO cycle, with 1 - h = (C_tap + T / (4 ro)) / (Ch + Cr)
 capacitance that the LO switches swap between ``hist`` and the common mode, and ro the
 transconductor's output resistance. In this design h is 0.991 to 0.993 at 770 MHz over the corners.
 At tt the model puts its cost at 1.4 dB of gain and 0.9 dB of alias rejection, against the same bank
-with no leakage (``model/run_model.py`` by hand on the tt parameters below, once as they are and once
-with C_tap and T / (4 ro) made negligible).
+with no leakage (``model/run_model.py`` by hand on the tt parameters of the first release's CI run of
+commit 82d17a6, once as they are and once with C_tap and T / (4 ro) made negligible).
 
 The wanted tone sits LO/256 above the LO. A tone at LO + fs/8 + LO/256 aliases onto it, and the
 filter holds it about 31 dB below the wanted tone. A blocker at LO + fs/8 + LO/128 lands on the next
@@ -86,7 +86,8 @@ IF bin, about 35 dB below.
    Response to a -45 dBm tone at LO + k x LO/256, read in the output bin that it lands on, against
    the wanted tone (k = 1), at tt and 770 MHz. The line is the real-number model with its parameters from the block runs at tt, and
    the points are transistor runs of the analog core with the drawn bank extracted (``make
-   records-filter``, record in doc/records/filter_response.txt).
+   records-filter``, record in doc/records/filter_response.txt, made on commit e6339e8 of the first
+   release and not yet remade for the second).
 
 Electrical characteristics
 --------------------------
@@ -112,14 +113,15 @@ the sampled kT/C noise of Cr and Cb.
    Small-signal conversion gain at 770 MHz over the corners (bars, ``tones``) and the model's gain
    (points, the bars plus the ``gain_error_db`` of ``model``), from the run named above the table.
    The model bench compares the model with its own transistor run of the analog core, which gives
-   the gain of ``tones`` within 0.02 dB at every corner.
+   the gain of ``tones`` within 0.03 dB at every corner.
 
 .. figure:: blocker_sweep.png
 
    Gain drop of a -45 dBm wanted tone against the level of a blocker at LO + fs/8 + LO/128 (left),
    and against the offset of a -30 dBm blocker (right), at tt and 770 MHz. Transistor runs of the
    analog core with the drawn bank extracted (``make records-blocker``, record in
-   doc/records/blocker_sweep.txt). The model is linear, so it gives each blocker's filtering but no
+   doc/records/blocker_sweep.txt, made on commit 556f6fb of the first release and not yet remade for
+   the second). The model is linear, so it gives each blocker's filtering but no
    drop.
 
 Layout
@@ -154,19 +156,19 @@ Parameter   Meaning                                             tt, 770 MHz
 ==========  ==================================================  ==================
 ``gm``      output current per available input volt, at the LO  7.53 mS
 ``ro``      output resistance seen at ``tap``, with Rf           26.4 kohm
-``ron``     one dump or reset switch at the common mode          344 ohm
-``c_tap``   capacitance that S_lo and S_lob swap every cycle     116 fF
-``c_h``     everything on ``hist`` but the Cr                    15.13 pF
-``c_r``     one Cr with its node                                 2.161 pF
-``c_b``     everything on ``out``, IF stage included              8.79 pF
-``r_vcm``   common-mode reference at IF                          37.1 ohm
-``c_vcm``   common-mode decoupling, at the LO                    30.4 pF
+``ron``     one dump or reset switch at the common mode          341 ohm
+``c_tap``   capacitance that S_lo and S_lob swap every cycle     114 fF
+``c_h``     everything on ``hist`` but the Cr                    15.22 pF
+``c_r``     one Cr with its node                                 2.213 pF
+``c_b``     everything on ``out``, IF stage included              8.84 pF
+``r_vcm``   common-mode reference at IF                          30.0 ohm
+``c_vcm``   common-mode decoupling, at the LO                    31.0 pF
 ==========  ==================================================  ==================
 
 The bench ``model`` takes every parameter from short AC runs of the blocks at the corner
 (``benches/model_blocks.sp``), on the drawn bank extracted, and compares the model's small-signal gain
-with one transistor run of the analog core. The two agree within 0.08 dB at every corner. With ideal
+with one transistor run of the analog core. The two agree within 0.04 dB at every corner. With ideal
 parameters the model gives the design values of the filter (31.3 dB of alias rejection, 34.7 dB on
 the blocker's bin, and the wanted tone 8.6 dB under DC), and its tests in ``tests/test_mixer_model.py``
-hold it to them. Its alias rejection reads 30.6 to 31.5 dB over the corners in the same run, and the
+hold it to them. Its alias rejection reads 30.5 to 31.4 dB over the corners in the same run, and the
 design notes compare it with the transistors and with the commutating switches of the bank.
