@@ -141,6 +141,13 @@ def ngspice(directory, name, text, log):
     return result.stdout
 
 
+def run_bench_deck(directory, header, netlist, name, flo):
+    """Run benches/NAME.sp at this LO frequency with signoff's models and cells; its log."""
+    title, body = inline(os.path.join(ROOT, "benches", name + ".sp"), ROOT).split("\n", 1)
+    text = deck(title, header, netlist, f".param flo={flo!r}\n{body}")
+    return ngspice(directory, name + ".sp", text, name + ".log")
+
+
 def transistor_body(root, flo, tones=((1, WANTED_DBM),)):
     """The analog core with up to two tones, [(bin, dBm), ...], at LO x (1 + bin / 256)."""
     if not 1 <= len(tones) <= 2:
@@ -180,9 +187,7 @@ def model_gains(parameters, flo, directory):
 
 def block_figures(directory, header, netlist, flo):
     """Model parameters from the block run at this corner, and the figures that show them."""
-    title, body = inline(os.path.join(ROOT, "benches", "model_blocks.sp"), ROOT).split("\n", 1)
-    body = f".param flo={flo!r}\n{body}"
-    log = ngspice(directory, "model_blocks.sp", deck(title, header, netlist, body), "model_blocks.log")
+    log = run_bench_deck(directory, header, netlist, "model_blocks", flo)
     parameters, details = extract(parse_figures(log), flo)
     figures = {
         "gm_ms": parameters["gm"] * 1e3,

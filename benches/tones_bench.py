@@ -23,12 +23,6 @@ def lo_rate(argv_flo):
         raise model_bench.BenchError(f"SIGNOFF_FLO is not a number: {text!r}") from None
 
 
-def run_deck(directory, header, netlist, name, flo):
-    title, body = model_bench.inline(os.path.join(ROOT, "benches", name + ".sp"), ROOT).split("\n", 1)
-    text = model_bench.deck(title, header, netlist, f".param flo={flo!r}\n{body}")
-    return model_bench.ngspice(directory, name + ".sp", text, name + ".log")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--flo", type=float, default=None)
@@ -38,11 +32,11 @@ def main(argv=None):
         directory, header, netlist = model_bench.signoff_environment()
 
         # The sequencer's cells cost three times the analog core, so only one run carries them
-        log = run_deck(directory, header, netlist, "tones_circuit", flo)
+        log = model_bench.run_bench_deck(directory, header, netlist, "tones_circuit", flo)
         power = model_bench.parse_figures(log).get("power_mw")
         if power is None:
             raise model_bench.BenchError("tones_circuit printed no power_mw")
-        run_deck(directory, header, netlist, "tones_core", flo)
+        model_bench.run_bench_deck(directory, header, netlist, "tones_core", flo)
 
         figures = coherent_fft.tones(directory)
         figures["power_mw"] = power

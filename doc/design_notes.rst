@@ -74,9 +74,9 @@ Benches without the sequencer
    cells). The fixture picks its row by the run's temperature and supply and stops on any other
    corner, so a new corner needs its row first. ``tones`` keeps one whole-circuit transient for the
    small-signal gain, the power and the LO edges, and takes its drops from three transients of the
-   core against the core's own small-signal gain, which agrees with the whole circuit's to 0.003 dB at
-   tt (11.199 and 11.203 dB at 770 MHz, 15.454 and 15.456 dB at 470 MHz, ``signoff sim
-   signoff/mixer.toml tones --corner tt``). The sequencer's cells cost three quarters of a
+   core against the core's own small-signal gain, which agrees with the whole circuit's to 0.01 dB at
+   tt (11.200 and 11.191 dB at 770 MHz, 15.454 and 15.457 dB at 470 MHz, the CI run of commit
+   b6d1cdf, schematic with the bank extracted). The sequencer's cells cost three quarters of a
    whole-circuit transient (see Run time), so the whole circuit in every run would need about
    210 core-minutes against a CI budget of 150. The sequencer's own timing into the LO driver is
    judged by ``capture`` and ``sequencer_cells``.
@@ -217,7 +217,7 @@ Design failures
     (``vcm_reset`` on the old reference, ``signoff sim signoff/mixer.toml vcm_reset``, schematic). A
     pfet pull-up (``XMUP``) now takes the swing of ``shunt`` onto its gate through 1.8 pF (``XCC``), so
     a drop of ``vcm`` turns it hard on (0.64 mA peak at ss_cold) while it idles at 10 to 36 uA from a
-    1:4 mirror. Without ``XCC`` the residual at ss_cold goes back to 18.3 mV (scratch run).
+    1:4 mirror. Without ``XCC`` the residual at ss_cold goes back to 18.3 mV (scratch run, schematic).
 20. **Idle current of the pull-up.** At L = 0.15 the 0.8 V of drain voltage between the mirror's diode
     and ``XMUP`` turned the nominal 1:4 into 9 to 28 over the corners, 211 uA at ff_hot, and the block
     drew 0.49 mW at tt and 0.91 mW at ff_hot. At L = 0.3 the ratio is 4.4 to 4.8.
