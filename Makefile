@@ -56,7 +56,7 @@ tones: deps sequencer layout
 model: deps sequencer layout
 	signoff sim signoff/mixer.toml model --corner tt
 
-# Long records into doc/records, at the typical corner, four transistor runs at once
+# Long records into records/, at the typical corner, four transistor runs at once
 records: records-filter records-blocker
 
 records-filter: deps sequencer layout
@@ -65,7 +65,7 @@ records-filter: deps sequencer layout
 records-blocker: deps sequencer layout
 	signoff sim records/mixer_records.toml blocker_record --corner tt --out build/records/blocker
 
-# Datasheet table and plots from a finished sign-off run (make signoff, or .ci/run) and doc/records;
+# Datasheet table and plots from a finished sign-off run (make signoff, or .ci/run) and records/;
 # RUN names that run in the table, such as RUN="the CI run of commit abc1234"
 SIGNOFF_VALUES ?= build/signoff/mixer/spec/values.csv
 BANK_VALUES ?= build/signoff/bank/spec/values.csv

@@ -97,7 +97,7 @@ let half = vsup/2
 let tslot = 8*period
 
 * Rotation
-* rst_n is released before clk8 edge 0, so A1 is launched by edge 2 and B4 falls at edge 10.
+* rst_n is released before clk8 edge 0, so a0 is launched by edge 2 and b3 falls at edge 10.
 save v(clk8) v(lo_in) v(lo) v(xdut.ckm) v(ia0) v(ia1) v(ia2) v(ia3) v(ib0) v(ib1) v(ib2) v(ib3) v(sa0) v(sa1) v(sa2) v(sa3) v(sb0) v(sb1) v(sb2) v(sb3)
 tran 1p $&tstop 0 20p
 

@@ -6,7 +6,7 @@
 
 * Rotation
 * clk8 would rise at tclk + k tslot. The sequencer leaves reset at the falling edge after edge 4 and
-* starts A1 at edge 5; dump and reset follow falling edges, half a slot after the integrate lines.
+* starts a0 at edge 5; dump and reset follow falling edges, half a slot after the integrate lines.
 * Each line's 50% points fall at the clock-to-output after its clk8 edges, and its ramps take 1.25
 * times the 10 to 90% edge.
 .param tco_int_rise=0 tco_int_fall=0 tco_bank_rise=0 tco_bank_fall=0

@@ -154,7 +154,7 @@ let y_im = -imag(i(Vtap))
 echo "y_tap_hist_cap_re = $&y_re"
 echo "y_tap_hist_cap_im = $&y_im"
 
-* and A1 integrating
+* and a0 integrating
 alter Vsa0 dc = $&vsup
 ac lin 1 $&fcap $&fcap
 let y_re = -real(i(Vtap))

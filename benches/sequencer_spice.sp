@@ -11,7 +11,7 @@ Vss vss 0 0
 
 * Clock and reset through 50 ohm
 * clk8 rises at 1 ns + n tslot. rst_n is released 0.3 slot after the rising
-* edge n = 2, so A1 is expected at edge n = 5.
+* edge n = 2, so a0 is expected at edge n = 5.
 Vclk clk_source 0 PULSE(0 {vdd} 1n 100p 100p {tslot / 2 - 100p} {tslot})
 Rclk clk_source clk8 50
 Vrst rst_source 0 PWL(0 0 {1n + 2.3 * tslot} 0 {1n + 2.3 * tslot + 100p} {vdd})

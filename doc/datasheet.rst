@@ -32,15 +32,15 @@ Operation
 
 While ``rst_n`` is low, every dump and reset switch is closed and every integrate switch is open, so
 Cb and all eight Cr sit at the bank common mode. After ``rst_n`` rises, the sequencer synchronises the
-release over two rising edges of ``clk8`` and starts the rotation at A1 on the third. One ``clk8`` period is a slot of 8 LO cycles, and
-the eight Cr integrate in the order A1 to A4, B1 to B4. While one bank of four integrates, the other
+release over two rising edges of ``clk8`` and starts the rotation at a0 on the third. One ``clk8`` period is a slot of 8 LO cycles, and
+the eight Cr integrate in the order a0 to a3, b0 to b3. While one bank of four integrates, the other
 dumps onto Cb for one slot, from the middle of its first idle slot, and resets onto the common mode
 for one slot, from the middle of its third.
 
 =========  =====  =====  =====  =====  =====  =====  =====  =====
 Slot       0      1      2      3      4      5      6      7
 =========  =====  =====  =====  =====  =====  =====  =====  =====
-Integrate  A1     A2     A3     A4     B1     B2     B3     B4
+Integrate  a0     a1     a2     a3     b0     b1     b2     b3
 Bank A                                 dump   dump   reset  reset
 Bank B     dump   dump   reset  reset
 =========  =====  =====  =====  =====  =====  =====  =====  =====
@@ -86,7 +86,7 @@ IF bin, about 35 dB below.
    Response to a -45 dBm tone at LO + k x LO/256, read in the output bin that it lands on, against
    the wanted tone (k = 1), at tt and 770 MHz. The line is the real-number model with its parameters from the block runs at tt, and
    the points are transistor runs of the analog core with the drawn bank extracted (``make
-   records-filter``, record in doc/records/filter_response.txt, made on commit e6339e8 of the first
+   records-filter``, record in records/filter_response.txt, made on commit e6339e8 of the first
    release and not yet remade for the second).
 
 Electrical characteristics
@@ -120,7 +120,7 @@ the sampled kT/C noise of Cr and Cb.
    Gain drop of a -45 dBm wanted tone against the level of a blocker at LO + fs/8 + LO/128 (left),
    and against the offset of a -30 dBm blocker (right), at tt and 770 MHz. Transistor runs of the
    analog core with the drawn bank extracted (``make records-blocker``, record in
-   doc/records/blocker_sweep.txt, made on commit 556f6fb of the first release and not yet remade for
+   records/blocker_sweep.txt, made on commit 556f6fb of the first release and not yet remade for
    the second). The model is linear, so it gives each blocker's filtering but no
    drop.
 

@@ -1,4 +1,4 @@
-// The rotation sequencer walks the integrate lines A1..A4, B1..B4 one slot at a
+// The rotation sequencer walks the integrate lines a0..a3, b0..b3 one slot at a
 // time with an eight-flop one-hot ring clocked on the rising edge of clk8.
 // Dump and reset of each bank are copies of one ring bit retimed on the falling
 // edge, so they stay half a slot away from every integrate edge of that bank.
@@ -24,7 +24,7 @@ module mixer_sequencer (
     assign run = reset_sync[1];
 
     // Integrate ring
-    // A1 is loaded whenever no line of A1..B3 is high. This starts the ring
+    // a0 is loaded whenever no line of a0..b2 is high. This starts the ring
     // from the all-low reset state and also puts a lost token back.
     logic [7:0] ring;
 

@@ -222,7 +222,7 @@ def main(argv=None):
     with open(os.path.join(ROOT, "doc", "datasheet_results.rst"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
-    records = os.path.join(ROOT, "doc", "records")
+    records = os.path.join(ROOT, "records")
     plot_filter(os.path.join(records, "filter_response.txt"), os.path.join(ROOT, "doc", "filter_response.png"))
     plot_blocker(os.path.join(records, "blocker_sweep.txt"), os.path.join(ROOT, "doc", "blocker_sweep.png"))
     plot_corners(values, os.path.join(ROOT, "doc", "gain_corners.png"))

@@ -27,7 +27,7 @@ module tb_mixer_sequencer;
     endtask
 
     // Control lines of each Cr
-    // Bits 0..3 are A1..A4 and 4..7 are B1..B4. Each Cr has its own
+    // Bits 0..3 are a0..a3 and 4..7 are b0..b3. Each Cr has its own
     // integrate line and shares dump and reset with its bank.
     function automatic logic [2:0] cr_lines(input int cr);
         if (cr < 4) return {rst_a, dump_a, int_a[cr]};
@@ -53,13 +53,13 @@ module tb_mixer_sequencer;
 
     localparam logic [11:0] RESET_STATE = 12'hf00;
 
-    string names[12] = '{"A1", "A2", "A3", "A4", "B1", "B2", "B3", "B4",
+    string names[12] = '{"a0", "a1", "a2", "a3", "b0", "b1", "b2", "b3",
                          "dump_a", "rst_a", "dump_b", "rst_b"};
 
     wire [11:0] outputs = {rst_b, dump_b, rst_a, dump_a, int_b, int_a};
 
     // Startup tracking
-    // state 0 holds reset, 1 waits for A1 after the release, 2 runs.
+    // state 0 holds reset, 1 waits for a0 after the release, 2 runs.
     int  state = 0;
     real release_time = 0.0;
     real first_a1 = 0.0;
@@ -81,7 +81,7 @@ module tb_mixer_sequencer;
         if (state == 1) begin
             edges_since_release++;
             if (edges_since_release > 4)
-                fail("no A1 within four clk8 edges of the release");
+                fail("no a0 within four clk8 edges of the release");
         end
     end
 
@@ -130,7 +130,7 @@ module tb_mixer_sequencer;
             if (outputs[7:0] != 8'b1)
                 fail($sformatf("first integrate line after the release is %b", outputs[7:0]));
             if (outputs[11:8] != 0)
-                fail("A1 began before every dump and reset opened");
+                fail("a0 began before every dump and reset opened");
             state = 2;
             first_a1 = $realtime;
         end
@@ -165,7 +165,7 @@ module tb_mixer_sequencer;
             0: if (outputs != RESET_STATE)
                    fail($sformatf("reset state is %b", outputs));
             1: if (outputs[7:0] != 0 || (outputs[11:8] != 4'hf && outputs[11:8] != 4'h0))
-                   fail($sformatf("state before the first A1 is %b", outputs));
+                   fail($sformatf("state before the first a0 is %b", outputs));
             default: begin
                 since = $realtime - first_a1;
                 slot  = int'($floor(since / SLOT)) % 8;

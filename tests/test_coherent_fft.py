@@ -6,13 +6,13 @@ import sys
 import numpy as np
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "measure"))
 import coherent_fft as fft  # noqa: E402
 
 FLO = 770e6
 PERIOD = 1 / FLO
 STEP = 20e-12
-SCRIPT = os.path.join(os.path.dirname(__file__), "..", "benches", "coherent_fft.py")
+SCRIPT = os.path.join(os.path.dirname(__file__), "..", "measure", "coherent_fft.py")
 
 
 def ramp_pulse(time, starts, width, edge=20e-12, high=1.8):

@@ -7,9 +7,10 @@ import sys
 import pytest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "measure"))
 
 import model_bench  # noqa: E402
+import spice_deck  # noqa: E402
 
 FLO = 770e6
 KNOWN = dict(gm=7.5e-3, ro=26e3, ron=350.0, c_tap=115e-15, c_h=15e-12, c_r=2.1e-12, c_b=8.8e-12,
@@ -128,5 +129,5 @@ def test_inline_fills_root(tmp_path):
     inner.write_text("R1 a b 1k\n")
     outer = tmp_path / "outer.sp"
     outer.write_text("title\n.include $ROOT/inner.inc\n.end\n")
-    text = model_bench.inline(str(outer), str(tmp_path))
+    text = spice_deck.inline(str(outer), str(tmp_path))
     assert "R1 a b 1k" in text and "$ROOT" not in text and ".include" not in text

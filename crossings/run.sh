@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Crossing corners of the mixer, run by hand and never in CI
-# Usage: scripts/run_crossings.sh [BENCH ...]   (default: every bench below)
-#        scripts/run_crossings.sh --table        (the table of the last runs, nothing rerun)
+# Usage: crossings/run.sh [BENCH ...]   (default: every bench below)
+#        crossings/run.sh --table        (the table of the last runs, nothing rerun)
 set -uo pipefail
 cd "$(dirname "$0")/.."
 export OMP_NUM_THREADS=1 TMPDIR=/tmp

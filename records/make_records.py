@@ -11,11 +11,12 @@ import tempfile
 import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "measure"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import coherent_fft  # noqa: E402
 import model_bench  # noqa: E402
+import spice_deck  # noqa: E402
 import run_model  # noqa: E402
 
 WANTED_BIN = 1
@@ -38,15 +39,15 @@ def transistor_gain(job):
     folder = os.path.join(directory, name)
     os.makedirs(folder, exist_ok=True)
     try:
-        model_bench.ngspice(folder, "run.sp",
-                            model_bench.deck(f"Record run {name}", header, netlist,
+        spice_deck.ngspice(folder, "run.sp",
+                            spice_deck.deck(f"Record run {name}", header, netlist,
                                              model_bench.transistor_body(ROOT, flo, tones)),
                             "run.log")
         bin_offset = tones[0][0]
         gain, _ = coherent_fft.run_gain(os.path.join(folder, "model_transistors.txt"), bin_offset / 256,
                                         k=run_model.output_bin(bin_offset))
         return gain
-    except (model_bench.BenchError, coherent_fft.ReadoutError, OSError) as error:
+    except (spice_deck.BenchError, coherent_fft.ReadoutError, OSError) as error:
         return f"FAILED: {error}"
 
 
@@ -127,14 +128,14 @@ TITLES = {
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", choices=sorted(RECORDS))
-    parser.add_argument("--out", required=True, help="table to write, such as doc/records/filter_response.txt")
+    parser.add_argument("--out", required=True, help="table to write, such as records/filter_response.txt")
     parser.add_argument("--flo", type=float, default=770e6)
     parser.add_argument("--jobs", type=int, default=4, help="transistor runs at once, one core each")
     parser.add_argument("--command", default="", help="the command line to write into the record")
     args = parser.parse_args(argv)
     try:
-        directory, header, netlist = model_bench.signoff_environment()
-    except model_bench.BenchError as error:
+        directory, header, netlist = spice_deck.signoff_environment()
+    except spice_deck.BenchError as error:
         print(f"records: {error}", file=sys.stderr)
         return 1
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
@@ -147,11 +148,11 @@ def main(argv=None):
     try:
         parameters, figures = model_bench.block_figures(directory, header, netlist, args.flo)
         lines, failures = RECORDS[args.record]((args.flo, header, netlist, directory, parameters), args.jobs)
-    except (model_bench.BenchError, run_model.ModelError, OSError) as error:
+    except (spice_deck.BenchError, run_model.ModelError, OSError) as error:
         failures.append(f"record stopped: {error}")
 
     text = [f"# {TITLES[args.record]}",
-            f"# Made by: {args.command or 'python3 model/records.py ' + ' '.join(sys.argv[1:])}, on {source}",
+            f"# Made by: {args.command or 'python3 records/make_records.py ' + ' '.join(sys.argv[1:])}, on {source}",
             f"# Corner {corner}, LO {args.flo / 1e6:g} MHz. Model from the block runs at this corner (extracted bank,",
             "# schematic transconductor and vcm); transistors are the analog core with the extracted bank.",
             "# Model block figures: " + ", ".join(f"{name} {value:.4g}" for name, value in figures.items()),

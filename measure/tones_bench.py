@@ -6,10 +6,10 @@ import os
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "measure"))
 
 import coherent_fft  # noqa: E402
-import model_bench  # noqa: E402
+import spice_deck  # noqa: E402
 
 
 def lo_rate(argv_flo):
@@ -20,7 +20,7 @@ def lo_rate(argv_flo):
     try:
         return float(text)
     except ValueError:
-        raise model_bench.BenchError(f"SIGNOFF_FLO is not a number: {text!r}") from None
+        raise spice_deck.BenchError(f"SIGNOFF_FLO is not a number: {text!r}") from None
 
 
 def main(argv=None):
@@ -29,18 +29,18 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         flo = lo_rate(args.flo)
-        directory, header, netlist = model_bench.signoff_environment()
+        directory, header, netlist = spice_deck.signoff_environment()
 
         # The sequencer's cells cost three times the analog core, so only one run carries them
-        log = model_bench.run_bench_deck(directory, header, netlist, "tones_circuit", flo)
-        power = model_bench.parse_figures(log).get("power_mw")
+        log = spice_deck.run_bench_deck(directory, header, netlist, "tones_circuit", flo)
+        power = spice_deck.parse_figures(log).get("power_mw")
         if power is None:
-            raise model_bench.BenchError("tones_circuit printed no power_mw")
-        model_bench.run_bench_deck(directory, header, netlist, "tones_core", flo)
+            raise spice_deck.BenchError("tones_circuit printed no power_mw")
+        spice_deck.run_bench_deck(directory, header, netlist, "tones_core", flo)
 
         figures = coherent_fft.tones(directory)
         figures["power_mw"] = power
-    except (model_bench.BenchError, coherent_fft.ReadoutError, OSError) as error:
+    except (spice_deck.BenchError, coherent_fft.ReadoutError, OSError) as error:
         print(f"tones_bench: {error}", file=sys.stderr)
         return 1
     return coherent_fft.print_figures("tones_bench", figures)

@@ -99,8 +99,8 @@ make tones      # main job: synthesises the sequencer, draws the bank, then runs
 make test       # the tests that .ci/run calls: read-out, netlist writer, flow figures, after building the sequencer
 make flow       # places and routes the sequencer into build/flow and prints its slack and route figures (about 1 minute)
 make model      # the model against one transistor run, with the model's parameters from block runs, at tt
-make records    # long records into doc/records: the filter response and the blocker sweeps (about 10 minutes, 4 cores)
-make datasheet RUN="..."   # the datasheet's table and plots, from a finished sign-off run in build/signoff and doc/records
+make records    # long records into records/: the filter response and the blocker sweeps (about 10 minutes, 4 cores)
+make datasheet RUN="..."   # the datasheet's table and plots, from a finished sign-off run in build/signoff and records/
 ```
 
 `.ci/run` installs what it uses, builds everything from source (the sequencer netlist and the bank's
@@ -113,4 +113,4 @@ While designing, run one bench at one corner, for example
 In doc/, the datasheet describes the mixer for its users with every row at every corner, the design
 notes keep each design failure with its cause and fix, the design review the faults found in the plan
 and in the first landing with the test that covers each, and the crossing corners the runs outside the
-sign-off corners. doc/records holds the long records, each with the command that made it.
+sign-off corners. records/ holds the long records, each with the command that made it.
