@@ -10,13 +10,19 @@ FIR) follows from capacitor ratios and the clock alone. The Q path is a copy and
 IP.
 
 ```
- rf_in --Cin--+--[cascoded inverter gm]--+--Cc-- tap --[S_lo]-- hist --+-- Ch
-              +-----------Rf-------------+        |                    +--[S_int A1..A4, B1..B4]-- Cr x8 --[S_dump]-- out (Cb)
-                                                  +--[S_lob]-- vcm                                    +--[S_rst]-- vcm
+            bias_p --R--+
+ rf_in --+--Cinp--------+--[pfet + cascode]--+
+         |                                   +-- drain --Cc-- tap --[S_lo]-- hist --+-- Ch
+         +--Cin---+--------[nfet + cascode]--+                 |                    +--[S_int a0..a3, b0..b3]-- Cr x8 --[S_dump]-- out (Cb)
+                  +-------------Rf-----------+                 +--[S_lob]-- vcm                                      +--[S_rst]-- vcm
  lo_in --[LO driver: non-overlapping lo/lob, integrate-line capture]--> lo, lob, sa[3:0], sb[3:0]
  clk8, rst_n --[rotation sequencer, sky130_fd_sc_hd]--> int_a[3:0] int_b[3:0] dump_a dump_b rst_a rst_b
  [vcm reference] --> vcm
 ```
+
+Only the nfet gate is self-biased through Rf, which sets the drain at the inverter's trip point. The
+pfet gate takes its bias from a 32:1 mirror of a current reference through its own resistor, and both
+gates are AC-coupled to `rf_in`, so both devices carry the signal.
 
 | Block | File | Contents |
 |---|---|---|
