@@ -98,14 +98,17 @@ command that judges every row. The last line that `signoff run` prints is its ve
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list
 (signoff/pending), which CI prints.
 
-On a fresh machine, each of these commands does all its own set-up:
+On a fresh machine, each of these commands does all its own set-up. `make model` is the quickest way
+to see the whole chain work (about 2 minutes). `make tones`, the main job, runs the whole circuit with
+the sequencer's standard cells at 770 and 470 MHz side by side, and takes about 15 minutes and 25
+CPU-minutes.
 
 ```
+make model      # block runs at tt, the real-number model from them, and one transistor run of the analog core
 make tones      # main job: synthesises the sequencer, draws the bank, then runs tones at tt (770 and 470 MHz)
-make test       # the tests that .ci/run calls: read-out, netlist writer, flow figures, after building the sequencer
+make test       # the tests that .ci/run calls: read-out, noise estimate, model bench, netlist writer, flow figures
 make flow       # places and routes the sequencer into build/flow and prints its slack and route figures (about 1 minute)
-make model      # the model against one transistor run, with the model's parameters from block runs, at tt
-make records    # long records into records/: the filter response and the blocker sweeps (about 10 minutes, 4 cores)
+make records    # long records into records/: the filter response and the blocker sweeps (4 cores)
 make datasheet RUN="..."   # the datasheet's table and plots, from a finished sign-off run in build/signoff and records/
 ```
 
@@ -116,7 +119,22 @@ second by scripts/cpu_by_bench.py, so a little low).
 While designing, run one bench at one corner, for example
 `signoff sim signoff/mixer.toml gm_block --corner ss_cold`.
 
-In doc/, the datasheet describes the mixer for its users with every row at every corner, the design
-notes keep each design failure with its cause and fix, the design review the faults found in the plan
-and in the first landing with the test that covers each, and the crossing corners the runs outside the
-sign-off corners. records/ holds the long records, each with the command that made it.
+| Folder | Contents |
+|---|---|
+| spice/ | one hand-written subcircuit a block, the top level and its wire loads |
+| rtl/, tb/ | the sequencer's SystemVerilog and its Icarus testbenches |
+| layout/ | the bank's klayout.db script and the picture of it |
+| flow/ | the sequencer's OpenROAD flow, its constraints and the parser of its figures |
+| benches/ | the ngspice decks, one a bench, and the fixtures that they share |
+| measure/ | the read-out of the tone records and the command benches (tones, model, noise), with their way of running a deck under signoff |
+| model/ | the real-number model, its testbench and the script that runs it in Icarus |
+| records/ | the long records, the configuration and script that make them |
+| crossings/ | the crossing corners: configuration, script and results |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| scripts/ | build and report scripts: synthesis, netlist writer, datasheet, CPU accounting |
+| tests/ | the tests, the planted faults (tests/faults) and the test inputs (tests/cases) |
+| doc/ | datasheet, design notes, design review and plots |
+
+The datasheet describes the mixer for its users with every row at every corner, the design notes keep
+each design failure with its cause and fix, and the design review the faults found in the plan and in
+the first release with the test that covers each.
