@@ -10,7 +10,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-save v(out) v(emf) v(xdut.ia0) v(xdut.ib0) v(xdut.xcore.lo) v(xdut.xcore.lob) v(xdut.xcore.sa0) v(xdut.xcore.sa1) v(xdut.xcore.sa2) v(xdut.xcore.sa3) v(xdut.xcore.sb0) v(xdut.xcore.sb1) v(xdut.xcore.sb2) v(xdut.xcore.sb3) i(vsup)
+save v(out) v(emf) v(xdut.ia0) v(xdut.ib0) v(xdut.xcore.lo) v(xdut.xcore.lob) v(xdut.xcore.sa0) v(xdut.xcore.sa1) v(xdut.xcore.sa2) v(xdut.xcore.sa3) v(xdut.xcore.sb0) v(xdut.xcore.sb1) v(xdut.xcore.sb2) v(xdut.xcore.sb3) i(vsup) v(xdut.xcore.vcm) v(lo_src) i(vlo) v(clk_src) i(vclk)
 tran 20p $&tstop 0 20p
 meas tran isup avg i(vsup) from=$&trec to=$&tstop
 let power_mw = -isup*vsup*1e3
@@ -27,7 +27,12 @@ let sb0 = v(xdut.xcore.sb0)
 let sb1 = v(xdut.xcore.sb1)
 let sb2 = v(xdut.xcore.sb2)
 let sb3 = v(xdut.xcore.sb3)
+let vcm = v(xdut.xcore.vcm)
+let lo_source = v(lo_src)
+let lo_current = i(vlo)
+let clk_source = v(clk_src)
+let clk_current = i(vclk)
 let flo_hz = 0 * time + flo
-wrdata tones_small.txt out emf ia0 ib0 lo lob sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 flo_hz
+wrdata tones_small.txt out emf ia0 ib0 lo lob sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 vcm lo_source lo_current clk_source clk_current flo_hz
 .endc
 .end

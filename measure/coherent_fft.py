@@ -207,11 +207,74 @@ def sint_edge_span(time, lo, lines, level):
     return min(positions), max(positions)
 
 
+# Operating point of the whole circuit
+
+def time_mean(time, value, start, stop):
+    """Mean of a waveform over [start, stop], weighted by time."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise ReadoutError("averaging window lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate([[start], time[inside], [stop]])
+    v = np.concatenate([np.interp([start], time, value), value[inside], np.interp([stop], time, value)])
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (stop - start))
+
+
+def switched_capacitance(time, source, current, start, stop):
+    """Capacitance that a square-wave source charges, from the charge it sends on each rising half-cycle.
+
+    `current` is the source's branch current as ngspice gives it, positive into
+    its + terminal. Each cycle is split in the middle of its high and of its
+    low phase, where the input has settled, so every edge's charge (Miller
+    kickback included) lands in one half. The energy per cycle would not do:
+    with edges far slower than the source's RC, the charge returns on the
+    falling edge at about the voltage it went in at, and only the loss is left.
+    """
+    low, high = float(np.min(source)), float(np.max(source))
+    swing = high - low
+    if swing <= 0:
+        raise ReadoutError("the source does not switch")
+    middle = 0.5 * (low + high)
+    rises, falls = crossings(time, source, middle, True), crossings(time, source, middle, False)
+    charge = np.concatenate([[0.0], np.cumsum(-0.5 * (current[1:] + current[:-1]) * np.diff(time))])
+    pumped = []
+    for rise in rises:
+        before, after = falls[falls < rise], falls[falls > rise]
+        later = rises[rises > rise]
+        if not len(before) or not len(after) or not len(later):
+            continue
+        edges = np.array([0.5 * (before[-1] + rise), 0.5 * (rise + after[0]), 0.5 * (after[0] + later[0])])
+        if edges[0] < start or edges[2] > stop:
+            continue
+        up, down = np.diff(np.interp(edges, time, charge))
+        pumped.append(up - down)
+    if not pumped:
+        raise ReadoutError("no whole source cycle inside the record")
+    capacitance = float(np.mean(pumped)) / (2 * swing)
+    if capacitance <= 0:
+        raise ReadoutError(f"the source charges no capacitance ({capacitance:.3g} F)")
+    return capacitance
+
+
+def operating_figures(wave, instants, samples, path):
+    """DC level of out against vcm, and the load of lo_in and clk8, over the record."""
+    start, stop = instants[-READS_PER_RECORD - 1], instants[-1]
+    time = wave["time"]
+    out_dc = float(np.mean(samples))
+    vcm = time_mean(time, column(wave, "vcm", path), start, stop)
+    lo_cap = switched_capacitance(time, column(wave, "lo_source", path), column(wave, "lo_current", path),
+                                  start, stop)
+    clk_cap = switched_capacitance(time, column(wave, "clk_source", path), column(wave, "clk_current", path),
+                                   start, stop)
+    return {"out_dc_v": out_dc, "vcm_v": vcm, "out_offset_mv": (out_dc - vcm) * 1e3,
+            "lo_in_cap_ff": lo_cap * 1e15, "clk8_cap_ff": clk_cap * 1e15}
+
+
 # Benches
 
 def tones(directory):
     """Gain of the whole circuit; drops of the analog core against its own small-signal gain."""
-    small, flo = run_gain(os.path.join(directory, "tones_small.txt"), 1 / 256)
+    path = os.path.join(directory, "tones_small.txt")
+    small, flo = run_gain(path, 1 / 256)
     core, _ = run_gain(os.path.join(directory, "tones_core_small.txt"), 1 / 256)
     large, _ = run_gain(os.path.join(directory, "tones_large.txt"), 1 / 256)
     blocked, _ = run_gain(os.path.join(directory, "tones_blocked.txt"), 1 / 256)
@@ -222,7 +285,8 @@ def tones(directory):
         "drop_blocked_db": core - blocked,
         "flo_mhz": flo / 1e6,
     }
-    wave = read_wrdata(os.path.join(directory, "tones_small.txt"))
+    wave, instants, _, samples = read_run(path)
+    figures.update(operating_figures(wave, instants, samples, path))
     time, lo, lob = wave["time"], column(wave, "lo"), column(wave, "lob")
     vdd = np.max(lo)
     figures["lo_gap_ps"] = lo_gap(time, lo, lob, 0.8) * 1e12

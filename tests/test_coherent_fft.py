@@ -46,6 +46,22 @@ def synthetic_run(amplitude, phase, emf, offset=1 / 256, reads=16, gap=20e-12, d
     return wave, levels
 
 
+def clock_wave(time, period, edge=50e-12, high=1.8, delay=0.0):
+    """A 50% square wave with linear edges, rising at delay + k period."""
+    phase = (time - delay) % period
+    return high * np.clip(np.minimum(phase / edge, (0.5 * period + edge - phase) / edge), 0, 1)
+
+
+def whole_circuit(wave, vcm=0.355, lo_cap=30e-15, clk_cap=20e-15):
+    """Add the whole circuit's vcm and the lo_in and clk8 sources, each into a plain capacitance."""
+    time = wave["time"]
+    wave["vcm"] = vcm + 0.002 * np.sin(2 * np.pi * FLO * time)
+    for name, period, cap in (("lo", PERIOD, lo_cap), ("clk", 8 * PERIOD, clk_cap)):
+        wave[f"{name}_source"] = clock_wave(time, period, delay=0.3 * PERIOD)
+        wave[f"{name}_current"] = -cap * np.gradient(wave[f"{name}_source"], time)
+    return wave
+
+
 def write(path, wave):
     names = list(wave)
     with open(path, "w") as handle:
@@ -96,7 +112,7 @@ def test_source_fit_uses_the_tone_frequency():
 def test_drops_are_small_less_tested(tmp_path, small, other):
     # the whole circuit's gain differs from the core's, and the drops take the core's alone
     wave, _ = synthetic_run(0.5 * small, 0.0, 0.008)
-    write(tmp_path / "tones_small.txt", wave)
+    write(tmp_path / "tones_small.txt", whole_circuit(wave))
     wave, _ = synthetic_run(small, 0.0, 0.008)
     write(tmp_path / "tones_core_small.txt", wave)
     wave, _ = synthetic_run(other, 0.0, 0.008)
@@ -163,8 +179,9 @@ def test_sint_edge_span_in_both_orders(early, late):
 
 def test_tones_prints_the_lo_rate(tmp_path):
     wave, _ = synthetic_run(0.008, 0.0, 0.008)
-    for name in ("tones_small.txt", "tones_core_small.txt", "tones_large.txt", "tones_blocked.txt"):
+    for name in ("tones_core_small.txt", "tones_large.txt", "tones_blocked.txt"):
         write(tmp_path / name, wave)
+    write(tmp_path / "tones_small.txt", whole_circuit(wave))
     result = run_script("tones", "--dir", str(tmp_path))
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
