@@ -5,6 +5,7 @@ import argparse
 import csv
 import math
 import os
+import re
 import sys
 import tomllib
 
@@ -31,26 +32,45 @@ VIEWS = {
     "sequencer_cells": "standard-cell transistors",
     "flow": "routed layout, worst of the slow and fast Liberty corners",
     "bank_alias": "extracted layout",
+    "input_ac": "schematic transconductor into the bank's load",
 }
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+BANDS = (470, 620, 770)
+
+
+def load_config(path):
+    """A configuration with the lists of its included file ahead of its own."""
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    include = config.get("include")
+    if include:
+        for key, value in load_config(os.path.join(ROOT, include)).items():
+            if isinstance(value, list):
+                config[key] = value + config.get(key, [])
+            else:
+                config.setdefault(key, value)
+    return config
 
 
 def load_rows(paths):
     rows = []
     for path in paths:
-        with open(path, "rb") as handle:
-            config = tomllib.load(handle)
-        include = config.get("include")
-        if include:
-            rows += load_rows([os.path.join(ROOT, include)])
-        rows += config.get("spec", [])
+        rows += load_config(path).get("spec", [])
     return rows
 
 
-def load_values(path):
+def load_values(path, netlists=None):
+    """Each row's (where, value) pairs; `netlists` collects the netlist column's label of each row."""
     values = {}
     with open(path) as handle:
         for record in csv.DictReader(handle):
-            values.setdefault(record["row"], []).append((record["where"], float(record["value"])))
+            try:
+                values.setdefault(record["row"], []).append((record["where"], float(record["value"])))
+                if netlists is not None:
+                    netlists[record["row"]] = record["netlist"]
+            except (KeyError, TypeError, ValueError):
+                raise SystemExit(f"{path}: garbled line {record}")
     return values
 
 
@@ -108,12 +128,227 @@ def table(rows, values):
             cells = corner_cells(row, entries, "samples" if row.get("samples") else "runs")
         lines.append([f"{row['name']}: {about}", limit_text(row), row.get("unit", ""),
                       cells["tt"], cells["ss_cold"], cells["ff_hot"], VIEWS.get(bench, "schematic")])
+    return simple_table(header, lines)
+
+
+def simple_table(header, lines, title=None):
     widths = [max(len(header[k]), *(len(line[k]) for line in lines)) for k in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
-    out = [rule, "  ".join(text.ljust(width) for text, width in zip(header, widths)), rule]
+    out = [rule, "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
     out += ["  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip() for line in lines]
     out.append(rule)
+    if title:
+        out = [f".. table:: {title}", ""] + ["   " + line for line in out]
     return out
+
+
+# Integrator's tables
+
+def log_figures(path, names):
+    """The named `name = number` figures of one run's log; a missing or garbled one fails."""
+    if not os.path.exists(path):
+        raise SystemExit(f"{path}: no such log (did the bench run at this corner?)")
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            match = FIGURE.match(line)
+            if not match or match.group(1) not in names:
+                continue
+            name, text = match.groups()
+            try:
+                value = float(text)
+            except ValueError:
+                raise SystemExit(f"{path}: {name} = {text!r} is not a number")
+            if not math.isfinite(value):
+                raise SystemExit(f"{path}: {name} is not finite")
+            if name in found:
+                raise SystemExit(f"{path}: {name} is printed twice")
+            found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SystemExit(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def corner_logs(spec, bench, log, names):
+    """The figures of one bench's log at each corner, from its run folders beside values.csv."""
+    return {corner: log_figures(os.path.join(spec, bench, corner, log), names) for corner in CORNERS}
+
+
+def where_text(where):
+    """A value's where in words: "ss_cold flo=667000000.0 lead=1.5e-10" gives "ss_cold, 667 MHz, lead 0.15 ns"."""
+    words = where.split()
+    out = [words[0]]
+    for word in words[1:]:
+        key, _, value = word.partition("=")
+        if key == "flo":
+            out.append(f"{float(value) / 1e6:g} MHz")
+        elif key == "lead":
+            out.append(f"lead {float(value) * 1e9:g} ns")
+        elif value:
+            out.append(f"{key} {value}")
+        elif key == "sample":
+            out.append("sample")
+        else:
+            out[-1] += f" {key}"
+    return ", ".join(out)
+
+
+def at_770(where):
+    flo = [word for word in where.split() if word.startswith("flo=")]
+    return not flo or float(flo[0][4:]) == 770e6
+
+
+def figure_entries(rows, values, figure, keep=lambda where: True):
+    """Every (where, value) of the rows on one figure, each where once."""
+    entries = {}
+    for row in rows:
+        if row["figure"] == figure:
+            for where, value in values.get(row["name"], []):
+                if keep(where):
+                    entries[where] = value
+    return list(entries.items())
+
+
+def worst_entry(limits, entries):
+    if not entries:
+        raise SystemExit("no values to pick the worst from")
+    value = worst(limits, [number for _, number in entries])
+    return next((where, number) for where, number in entries if number == value)
+
+
+def per_corner(limits, entries, text=lambda value: f"{value:.4g}"):
+    """One cell per corner: the worst entry there, with the count where there are several."""
+    cells = []
+    for corner in CORNERS:
+        here = [(where, value) for where, value in entries if where.split()[0] == corner]
+        if not here:
+            raise SystemExit(f"no value at {corner}")
+        value = worst_entry(limits, here)[1]
+        cells.append(text(value) + (f" (worst of {len(here)})" if len(here) > 1 else ""))
+    return cells
+
+
+def lead_window(rows):
+    leads = []
+    for row in rows:
+        if row["figure"].startswith("capture."):
+            lead = row.get("at", {}).get("lead", [])
+            leads += lead if isinstance(lead, list) else [lead]
+    if not leads:
+        raise SystemExit("no capture row gives the clk8 lead")
+    return min(leads), max(leads)
+
+
+CAPTURE = (
+    ("Setup margin of the integrate lines at the capture edge", "capture.setup_margin_ns"),
+    ("Hold margin of the integrate lines at the capture edge", "capture.hold_margin_ns"),
+    ("Earliest S_int edge after S_lo opens", "capture.sint_after_open_ps"),
+    ("Latest S_int edge before S_lo closes", "capture.sint_before_close_ns"),
+)
+
+
+def capture_table(rows, values, run):
+    first, last = lead_window(rows)
+    lines = []
+    for label, figure in CAPTURE:
+        limits = next(row for row in rows if row["figure"] == figure)
+        entries = figure_entries(rows, values, figure)
+        where, value = worst_entry(limits, entries)
+        rates = sorted({f"{float(word[4:]) / 1e6:g}" for item, _ in entries for word in item.split()
+                        if word.startswith("flo=")} | {"770"}, key=float)
+        lines.append([label, limit_text(limits), f"{value:.4g} {limits.get('unit', '')}".strip(),
+                      where_text(where), f"{len(entries)} ({', '.join(rates)} MHz)"])
+    header = ["Figure", "Limit", "Worst", "Where", "Runs"]
+    title = (f"Capture of the integrate lines, clk8 leading lo_in by {first * 1e9:g} to {last * 1e9:g} ns "
+             f"(capture, standard-cell transistors into the LO driver schematic), {run}")
+    return simple_table(header, lines, title)
+
+
+def input_load_table(spec, run):
+    logs = corner_logs(spec, "tones", "command.log", ("lo_in_cap_ff", "clk8_cap_ff"))
+    lines = [["``lo_in``", "LO", *(f"{logs[corner]['lo_in_cap_ff']:.1f}" for corner in CORNERS)],
+             ["``clk8``", "LO/8", *(f"{logs[corner]['clk8_cap_ff']:.1f}" for corner in CORNERS)]]
+    title = ("Switched input capacitance in fF, energy per cycle over vdd squared at 770 MHz "
+             f"(tones, whole circuit, schematic with the bank extracted), {run}")
+    return simple_table(["Input", "Rate", *CORNERS], lines, title)
+
+
+def rf_input_table(spec, rows, values, run):
+    names = tuple(f"{quantity}_{band}_{unit}" for band in BANDS
+                  for quantity, unit in (("rp", "ohm"), ("cp", "ff"), ("s11_bare", "db"), ("s11", "db")))
+    logs = corner_logs(spec, "input_ac", "run.log", names)
+    lines = []
+    for corner in CORNERS:
+        for band in BANDS:
+            log = logs[corner]
+            lines.append([corner, f"{band}", f"{log[f'rp_{band}_ohm']:.0f}", f"{log[f'cp_{band}_ff']:.0f}",
+                          f"{log[f's11_bare_{band}_db']:.2f}", f"{log[f's11_{band}_db']:.1f}"])
+    match = next((row for row in rows if row["figure"] == "input_ac.s11_db"), None)
+    if match:
+        checked = dict(values.get(match["name"], []))
+        for corner in CORNERS:
+            worst_band = max(logs[corner][f"s11_{band}_db"] for band in BANDS)
+            if corner not in checked or abs(checked[corner] - worst_band) > 1e-3:
+                raise SystemExit(f"input_ac: the log at {corner} does not match row {match['name']} of values.csv")
+    header = ["Corner", "MHz", "Parallel R (ohm)", "Parallel C (fF)", "S11 bare (dB)", "S11 terminated (dB)"]
+    title = f"Input of rf_in (input_ac, schematic transconductor into the bank's load), {run}"
+    return simple_table(header, lines, title)
+
+
+def corner_table(spec, config, rows, values, run):
+    logs = corner_logs(spec, "tones", "command.log", ("out_dc_v", "vcm_v"))
+    supplies = {corner["name"]: corner["vdd"] for corner in config.get("corner", [])}
+    lines = [["Supply", "V", *(f"{supplies[corner]:g}" for corner in CORNERS)],
+             ["DC level of ``out``", "V", *(f"{logs[corner]['out_dc_v']:.4f}" for corner in CORNERS)],
+             ["``vcm``", "V", *(f"{logs[corner]['vcm_v']:.4f}" for corner in CORNERS)]]
+    for label, figure, unit in (("Offset of ``out`` from ``vcm``", "tones.out_offset_mv", "mV"),
+                                ("Supply power", "tones.power_mw", "mW"),
+                                ("Conversion gain", "tones.gain_db", "dB"),
+                                ("Alias rejection", "alias.rejection_db", "dB")):
+        limits = next((row for row in rows if row["figure"] == figure), None)
+        if limits is None:
+            raise SystemExit(f"no row on {figure}")
+        lines.append([label, unit, *per_corner(limits, figure_entries(rows, values, figure, at_770))])
+    title = (f"Operation at each corner, 770 MHz (tones, whole circuit, and alias, analog core; schematic "
+             f"with the bank extracted), {run}")
+    return simple_table(["Figure", "Unit", *CORNERS], lines, title)
+
+
+def views_table(mixer, bank, netlists, run):
+    """Each block's view in the mixer's benches, from the layout keys and the netlist column."""
+    library = mixer["library"]
+    drawn = {cell["name"]: cell for cell in mixer.get("cell", []) if "layout" in cell}
+    own_cells = bank["library"]["cells"]
+    own_rows = [row["name"] for row in bank.get("spec", [])]
+    lines = []
+    for block in library["cells"]:
+        if block in drawn:
+            parasitics = drawn[block].get("parasitics", library.get("parasitics", "c"))
+            view = "drawn, extracted with " + ("capacitance only" if parasitics == "c" else "resistance and capacitance")
+            source = drawn[block]["layout"]
+        else:
+            view = "schematic"
+            source = library["schematic"].format(cell=block)
+        own = ""
+        if block in own_cells:
+            labels = {netlists.get(name) for name in own_rows}
+            if None in labels:
+                raise SystemExit(f"values.csv has no row of {block}'s own configuration")
+            if block in drawn and labels != {"layout"}:
+                raise SystemExit(f"{block} is drawn, but its own rows ran on {', '.join(sorted(labels))}")
+            own = f"{', '.join(own_rows)} on the {' and '.join(sorted(labels))}"
+        lines.append([f"``{block}``", view, source, own])
+    return simple_table(["Block", "View", "Source", "Rows on the block alone"], lines, f"Views, {run}")
+
+
+def integration(spec, mixer, bank, rows, values, netlists, run):
+    lines = [".. Generated by scripts/datasheet.py; do not edit.", ""]
+    for part in (capture_table(rows, values, run), input_load_table(spec, run),
+                 rf_input_table(spec, rows, values, run), corner_table(spec, mixer, rows, values, run),
+                 views_table(mixer, bank, netlists, run)):
+        lines += part + [""]
+    return lines
 
 
 def read_record(path):
@@ -214,13 +449,20 @@ def main(argv=None):
     if not args.run.strip():
         parser.error("--run must name the run that made the values")
 
-    values = load_values(args.values)
-    values.update(load_values(args.bank_values))
-    rows = load_rows([os.path.join(ROOT, "signoff", "mixer.toml"), os.path.join(ROOT, "signoff", "bank.toml")])
+    netlists = {}
+    values = load_values(args.values, netlists)
+    values.update(load_values(args.bank_values, netlists))
+    mixer = load_config(os.path.join(ROOT, "signoff", "mixer.toml"))
+    bank = load_config(os.path.join(ROOT, "signoff", "bank.toml"))
+    rows = mixer.get("spec", []) + bank.get("spec", [])
     lines = [".. Generated by scripts/datasheet.py; do not edit.", "",
              f"Figures of {args.run}.", ""] + table(rows, values)
+    spec = os.path.dirname(os.path.abspath(args.values))
+    sheet = integration(spec, mixer, bank, rows, values, netlists, args.run)
     with open(os.path.join(ROOT, "doc", "datasheet_results.rst"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
+    with open(os.path.join(ROOT, "doc", "datasheet_integration.rst"), "w") as handle:
+        handle.write("\n".join(sheet) + "\n")
 
     records = os.path.join(ROOT, "records")
     plot_filter(os.path.join(records, "filter_response.txt"), os.path.join(ROOT, "doc", "filter_response.png"))
