@@ -124,6 +124,44 @@ the sampled kT/C noise of Cr and Cb.
    the second). The model is linear, so it gives each blocker's filtering but no
    drop.
 
+Integration
+-----------
+
+The tables below give what a designer needs to place the mixer in a receiver. Each names the run that
+made it.
+
+The clock source must keep ``clk8`` ahead of ``lo_in`` inside the window that ``capture`` ran, and
+the first table gives the worst margins that the capture stages kept there, over every corner and
+LO rate. Both clock inputs are plain CMOS gates with no termination. The second table gives the
+capacitance that each one presents to its driver while the circuit switches, taken from the charge
+that the bench's source sends into the pin on every rising edge (Miller charge included) over the
+swing. A buffer that drives ``lo_in`` spends C x vdd^2 x f from its own supply on it, which the power
+figures of the mixer leave out. The sequencer's cells are simulated from the kit's SPICE netlists,
+which carry no wiring inside the cells, so the ``clk8`` figure reads below the 21 fF that the kit's tt
+Liberty gives for the eleven clock pins on ``clk8``.
+
+``rf_in`` sees two 2 pF coupling capacitors, to the nfet and the pfet gates of the transconductor, so
+it needs no DC level from outside and looks like a parallel R and C. The third table gives them with
+the transconductor at its operating point and its output into S_lo, Ch and one Cr, as while S_lo
+conducts, and with 18 fF for the bottom plate of each coupling capacitor on ``rf_in``. The bare input
+reflects almost everything, so in a 50 ohm system the input must be terminated as the benches do.
+S11 with that 50 ohm termination across the input is held by the row ``input_match``. A stage that
+drives ``rf_in`` directly as a voltage, such as the VGLNA planned ahead of the mixer, is loaded by the
+parallel R and C instead.
+
+``out`` is DC coupled. It sits at the bank common mode ``vcm``, which the block makes from a poly
+divider and which therefore follows the supply, less a few mV of charge injection from the switches.
+The fourth table gives its DC level and offset over the record of ``tones``, with the supply power
+(``vdd`` alone, LO drivers and sequencer included), the gain and the alias rejection at each corner.
+The tt rejection is the worst of the mismatch samples, and the other corners are nominal.
+
+The last table gives the view of each analog block in the mixer's benches, read from the layout keys
+of the configuration, and the rows that a drawn block's own configuration ran on its extracted
+layout. The sequencer is simulated as the transistors of its standard cells from the kit's SPICE, and
+only the flow rows see its routed layout. The routes between the blocks are estimated wire loads.
+
+.. include:: datasheet_integration.rst
+
 Layout
 ------
 

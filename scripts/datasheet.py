@@ -269,7 +269,7 @@ def input_load_table(spec, run):
     logs = corner_logs(spec, "tones", "command.log", ("lo_in_cap_ff", "clk8_cap_ff"))
     lines = [["``lo_in``", "LO", *(f"{logs[corner]['lo_in_cap_ff']:.1f}" for corner in CORNERS)],
              ["``clk8``", "LO/8", *(f"{logs[corner]['clk8_cap_ff']:.1f}" for corner in CORNERS)]]
-    title = ("Switched input capacitance in fF, energy per cycle over vdd squared at 770 MHz "
+    title = ("Switched input capacitance in fF, the charge of each rising edge over the swing, at 770 MHz "
              f"(tones, whole circuit, schematic with the bank extracted), {run}")
     return simple_table(["Input", "Rate", *CORNERS], lines, title)
 
