@@ -143,6 +143,8 @@ def simple_table(header, lines, title=None):
 
 
 # Integrator's tables
+# Only rows reach values.csv, so figures that no limit would hold (the parallel R and C of rf_in, the
+# clock loads, the DC levels) are read from the same run's logs, and a missing one fails.
 
 def log_figures(path, names):
     """The named `name = number` figures of one run's log; a missing or garbled one fails."""
