@@ -459,6 +459,32 @@ Commutating switches in the model
    the model reads the rejection 0.15 dB high on the bank alone and up to 0.3 dB low in the whole
    circuit.
 
+Noise figure estimate
+---------------------
+
+ngspice has no periodic noise analysis, so ``noise`` estimates the noise figure from two parts. The
+transconductor's noise factor into the bank near the LO comes from .noise (``benches/noise.sp``), and
+the kT/C noise that the dumps sample from Cr and Cb is added at ``out`` by formula
+(``measure/noise_bench.py``). The first release referred that kT/C share to the gain of the formula,
+13.2 dB with 2 pF and 8 pF, while the circuit gives 11.2 dB, so the estimate read about 0.5 dB low.
+The bench now takes Cr and Cb of the drawn bank from the block deck of the model and refers the share
+to the gain of one small-signal transient of the analog core, which costs about 1.5 minutes of one
+core a corner. On commit 2cabb8e (``signoff sim`` of ``noise``, drawn bank extracted, other blocks
+schematic) it gave:
+
+=================  ========  ========  ========
+Figure             tt        ss_cold   ff_hot
+=================  ========  ========  ========
+nf_db              13.91     13.60     14.30
+f_gm_db            12.13     11.42     12.67
+ktc_share_db       9.18      9.55      9.27
+gain_db            11.19     9.24      12.38
+c_r_pf             2.21      2.47      1.97
+=================  ========  ========  ========
+
+against 13.43, 12.91 and 13.92 dB from the formula's gain. The transconductor's share includes the
+bench's own 50 ohm termination, which alone adds 3 dB.
+
 Observations not yet acted on
 -----------------------------
 

@@ -235,3 +235,54 @@ outer corners, synthetic records read at the wrong rate and the bank's extractio
      - ``bank_caps`` on the extracted bank (row ``cr_spread``, at most 0.3%, in the bank's
        configuration); the RC run is recorded in the design notes (Bank layout).
 
+   * - 18
+     - minor
+     - IIP3 from tones on bins 2 and 3 of the LO/256 grid put the second-order difference product
+       (LO/256) on bin 1 with the third-order product. A probe read 336 uV of it against 680 uV of
+       IM3, so the stretch figure was uncertain by -1.7 to +2.9 dB, and it came from one level with no
+       check of the slope.
+     - IIP3_PLACEHOLDER
+     - IIP3_COVER_PLACEHOLDER
+   * - 19
+     - minor
+     - The noise figure estimate referred the sampled kT/C to the gain of the formula (13.2 dB)
+       instead of the 11.2 dB that the circuit gives, with the nominal 2 pF and 8 pF, so it read about
+       0.5 dB low (13.43 dB printed at tt).
+     - The bench ``noise`` runs the block deck for Cr and Cb of the drawn bank, .noise of the
+       transconductor into the bank, and one small-signal transient of the analog core for the gain,
+       and refers the kT/C share to that gain. It is still an estimate from .noise and the sampled
+       kT/C, and says so. At tt, ss_cold and ff_hot it gives NOISE_PLACEHOLDER dB.
+     - ``noise`` at every corner (stretch row ``noise_figure``); tests of the estimate with a known
+       answer and a 2 dB change of gain.
+   * - 20
+     - minor
+     - The model's vcm path took the magnitude of the reference's impedance at IF as a resistor, which
+       dug notches that the transistors do not have (bin 41: model -63 dB, transistors and the ideal
+       chain -36 dB), and bins at multiples of fs/32 were read before they settled. The datasheet
+       plotted them with no caveat.
+     - MODEL_PLACEHOLDER
+     - MODEL_COVER_PLACEHOLDER
+   * - 21
+     - minor
+     - The datasheet gave no ``clk8`` lead window, no input impedance of ``rf_in``, no load of
+       ``lo_in`` or ``clk8``, no DC level of ``out`` or its offset, power at tt only, no table of
+       views, and figures of an older commit than the tip.
+     - An Integration section in the datasheet, made by the datasheet generator from one CI run: the
+       capture margins over the lead window that ``capture`` runs (0.15 to 0.25 ns), the input
+       impedance and S11 of ``rf_in`` from 470 to 770 MHz, the switched capacitance of ``lo_in`` and
+       ``clk8``, the DC level of ``out`` against ``vcm``, power and rejection at every corner, and the
+       views of every block, taken from the configuration. The README says how long ``make tones``
+       takes and offers ``make model`` as a first run.
+     - ``input_ac`` at every corner (row ``input_match``); rows ``power_corners`` and
+       ``out_offset`` on ``tones``; the clock loads and DC levels from the ``tones`` records; tests of
+       each read-out and of the generator, with a missing or garbled input.
+   * - 22
+     - accepted
+     - Only the nfet gate of the transconductor is self-biased through Rf. The pfet gate comes from a
+       32:1 mirror of a Vgs/R reference, whose unmatched Vds (0.32 V against 0.77 V at ss_cold)
+       spreads the input current 0.6 to 1.43 times tt, while the specification names a
+       resistor-feedback self-biased inverter.
+     - Kept. A fully self-biased inverter drew 0.36 to 2.2 mA over the corners and leaked 250 fF at
+       ff_hot. The Rf loop still sets the output level and both devices carry the signal (class AB).
+       The README draws the transconductor as it is built.
+     - ``gm_spread``, ``leakage_770`` and ``leakage_470`` on ``gm_block`` at every corner.
