@@ -1,6 +1,6 @@
 Block figures of the real-number model: transconductor, bank and vcm admittances
 * The model bench prepends the corner's models and cells, sets flo, and reads the admittances
-* printed here (real and imaginary parts, in siemens).
+* printed here (real and imaginary parts, in siemens), and the reference's impedances (in ohm).
 
 .csparam flo={flo}
 .csparam fif={flo/256}
@@ -74,18 +74,16 @@ echo "y_gm_re = $&y_re"
 echo "y_gm_im = $&y_im"
 alter @Vgmtap[acmag] = 0
 
-* Bank reference: impedance at IF and at the LO
+* Bank reference: impedance at k x LO/256, from the IF to the LO
 alter @Iprobe[acmag] = 1
-ac lin 1 $&fif $&fif
-let z_re = real(v(vcmref))
-let z_im = imag(v(vcmref))
-echo "z_vcm_if_re = $&z_re"
-echo "z_vcm_if_im = $&z_im"
-ac lin 1 $&flo $&flo
-let z_re = real(v(vcmref))
-let z_im = imag(v(vcmref))
-echo "z_vcm_lo_re = $&z_re"
-echo "z_vcm_lo_im = $&z_im"
+foreach k 1 4 8 16 32 64 128 256
+  let fz = $k * fif
+  ac lin 1 $&fz $&fz
+  let z_re = real(v(vcmref))
+  let z_im = imag(v(vcmref))
+  echo "z_vcm_{$k}_re = $&z_re"
+  echo "z_vcm_{$k}_im = $&z_im"
+end
 alter @Iprobe[acmag] = 0
 
 * Bank, every switch open and the Cr held on vcm by their resets

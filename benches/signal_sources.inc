@@ -13,7 +13,8 @@
 Vsup vdd 0 {vdd}
 
 * RF source, 50 ohm across the 50 ohm termination; emf holds the open-circuit tones
-Vtonea tone_a 0 sin(0 {2*sqrt(100*pwr(10,(pa-30)/10))} {fa})
+.param pha=0
+Vtonea tone_a 0 sin(0 {2*sqrt(100*pwr(10,(pa-30)/10))} {fa} 0 0 {pha})
 Vtoneb emf tone_a sin(0 {2*sqrt(100*pwr(10,(pb-30)/10))} {fb})
 Rsource emf rf_in 50
 Rterm rf_in 0 50

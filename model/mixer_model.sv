@@ -2,8 +2,9 @@
 // cycle the transconductor's charge lands on hist (Ch and the integrating Cr) while
 // lo is high and on vcm while it is low, and the tap capacitance and the output
 // resistance take a little of hist's charge back, which sets h. Dumps and resets
-// settle the Cr onto Cb and onto vcm through their switches. Voltages are deviations
-// from the nominal vcm in volts, and times are in seconds.
+// settle the Cr onto Cb and onto vcm through their switches. The vcm reference is its
+// follower, a series R and L, across the decoupling C. Voltages are deviations from
+// the nominal vcm in volts, and times are in seconds.
 
 `timescale 1ns/1fs
 
@@ -15,7 +16,8 @@ module mixer_model #(
     parameter real c_h   = 14e-12,   // F, everything on hist but the rotating Cr
     parameter real c_r   = 2e-12,    // F, one rotating capacitor with its node
     parameter real c_b   = 8e-12,    // F, everything on out
-    parameter real r_vcm = 50.0,     // ohm, vcm reference at IF
+    parameter real r_vcm = 30.0,     // ohm, vcm follower
+    parameter real l_vcm = 20e-9,    // H, vcm follower, in series with r_vcm
     parameter real c_vcm = 30e-12    // F, vcm decoupling
 ) (
     input  real        rf,           // available voltage of the source
@@ -31,7 +33,7 @@ module mixer_model #(
 
     real v_hist;
     real v_cr [0:7];
-    real v_vcm, v_seen;
+    real v_vcm, i_vcm, v_seen;
     logic [7:0] joined;
 
     real q_high, q_low;
@@ -54,6 +56,7 @@ module mixer_model #(
     initial begin
         v_hist = 0.0;
         v_vcm = 0.0;
+        i_vcm = 0.0;
         v_seen = 0.0;
         for (int k = 0; k < 8; k++) begin
             v_cr[k] = 0.0;
@@ -80,16 +83,38 @@ module mixer_model #(
         t_held = now;
     endtask
 
-    // vcm: r_vcm with c_vcm, fed evenly with the parked charge since the last update
+    // vcm: the follower, r_vcm in series with l_vcm, across c_vcm, fed evenly with the parked
+    // charge since the last update. The step is exact. About the steady state, (v_vcm, i_vcm)
+    // moves by exp(A t) = exp(sigma t) (cosh(mu t) I + sinh(mu t) / mu (A - sigma I)), where
+    // A = [0, -1/c_vcm; 1/l_vcm, -r_vcm/l_vcm], sigma = -r_vcm / (2 l_vcm) and
+    // mu^2 = sigma^2 - 1 / (l_vcm c_vcm); cos and sin take over when the network rings.
     // v_seen is vcm as a Cr sees it through its reset switch, a lag of ron Cr.
     task automatic advance_vcm();
-        real span, decay, target, mean, lag;
+        real span, feed, sigma, mu2, rate, damped_cos, damped_sin, v_start, i_start, dv, di, mean, lag;
         span = now_s() - t_vcm;
         if (span > 0.0) begin
-            decay = $exp(-span / (r_vcm * c_vcm));
-            target = q_low / span * r_vcm;
-            mean = target + (v_vcm - target) * r_vcm * c_vcm / span * (1.0 - decay);
-            v_vcm = target + (v_vcm - target) * decay;
+            feed = q_low / span;
+            sigma = -r_vcm / (2.0 * l_vcm);
+            mu2 = sigma * sigma - 1.0 / (l_vcm * c_vcm);
+            if (mu2 > 0.0) begin
+                rate = $sqrt(mu2);
+                damped_cos = 0.5 * ($exp((sigma + rate) * span) + $exp((sigma - rate) * span));
+                damped_sin = rate * span < 1e-6 ? $exp(sigma * span) * span
+                           : 0.5 * ($exp((sigma + rate) * span) - $exp((sigma - rate) * span)) / rate;
+            end else begin
+                rate = $sqrt(-mu2);
+                damped_cos = $exp(sigma * span) * $cos(rate * span);
+                damped_sin = $exp(sigma * span) * (rate * span < 1e-6 ? span : $sin(rate * span) / rate);
+            end
+            v_start = v_vcm;
+            i_start = i_vcm;
+            dv = v_vcm - feed * r_vcm;
+            di = i_vcm - feed;
+            v_vcm = feed * r_vcm + damped_cos * dv + damped_sin * (-sigma * dv - di / c_vcm);
+            i_vcm = feed + damped_cos * di + damped_sin * (dv / l_vcm + sigma * di);
+
+            // mean of v_vcm over the span, from the charge through the branch
+            mean = (l_vcm * (i_vcm - i_start) + r_vcm * (q_low - c_vcm * (v_vcm - v_start))) / span;
             lag = $exp(-span / (ron * c_r));
             v_seen = v_seen * lag + mean * (1.0 - lag);
         end else begin

@@ -14,9 +14,11 @@ SOURCES = [os.path.join(ROOT, "rtl", "mixer_sequencer.sv"),
            os.path.join(ROOT, "model", "mixer_model.sv"),
            os.path.join(ROOT, "model", "tb_mixer_model.sv")]
 
-PARAMETERS = ("gm", "ro", "ron", "c_tap", "c_h", "c_r", "c_b", "r_vcm", "c_vcm")
+PARAMETERS = ("gm", "ro", "ron", "c_tap", "c_h", "c_r", "c_b", "r_vcm", "l_vcm", "c_vcm")
 READS_PER_RECORD = 8
 BINS_PER_READ = 8
+CYCLES = 560                      # LO cycles after the reset, as in the transistor benches
+CYCLES_PER_RECORD = 256
 
 
 class ModelError(Exception):
@@ -41,10 +43,11 @@ def compile_model(parameters, flo, directory):
     return image
 
 
-def run_tones(image, tones, directory, tag="run"):
-    """Run one set of tones, [(bin, available volts[, phase in degrees]), ...]; returns h and the output record."""
+def run_tones(image, tones, directory, tag="run", cycles=CYCLES):
+    """Run one set of tones, [(bin, available volts[, phase in degrees]), ...], for `cycles` LO cycles
+    after the reset; returns h and the output record."""
     samples = os.path.join(directory, f"model_{tag}.txt")
-    command = ["vvp", "-n", image, f"+tones={len(tones)}", f"+samples={samples}"]
+    command = ["vvp", "-n", image, f"+tones={len(tones)}", f"+samples={samples}", f"+cycles={cycles}"]
     for index, tone in enumerate(tones):
         bin_offset, amplitude = tone[:2]
         phase = tone[2] if len(tone) > 2 else 0.0
@@ -97,20 +100,40 @@ def gain_db(samples, bin_offset, amplitude):
     return 20 * math.log10(value)
 
 
-def response_db(image, bin_offset, amplitude, directory):
+def quadrature_gains(image, bin_offset, amplitude, directory, cycles=CYCLES):
+    """Gains of a tone at 0 and at 90 degrees to a real bin of the record (0 or 4)."""
+    gains = []
+    for phase in (0.0, 90.0):
+        _, samples = run_tones(image, [(bin_offset, amplitude, phase)], directory,
+                               f"bin{bin_offset}_{phase:g}", cycles)
+        gains.append(bin_amplitude(samples, output_bin(bin_offset)) / amplitude)
+    return gains
+
+
+def response_db(image, bin_offset, amplitude, directory, cycles=CYCLES):
     """Gain of one tone at any offset. A tone that lands on bin 0 or 4 of the record
     gives a real bin whose size follows its phase, so two runs in quadrature are added."""
     if output_bin(bin_offset) in (0, BINS_PER_READ // 2):
-        parts = []
-        for phase in (0.0, 90.0):
-            _, samples = run_tones(image, [(bin_offset, amplitude, phase)], directory, f"bin{bin_offset}_{phase:g}")
-            parts.append(bin_amplitude(samples, output_bin(bin_offset)))
-        value = math.hypot(*parts) / amplitude
+        value = math.hypot(*quadrature_gains(image, bin_offset, amplitude, directory, cycles))
         if value <= 0:
             raise ModelError("zero output in the tone's bin")
         return 20 * math.log10(value)
-    _, samples = run_tones(image, [(bin_offset, amplitude)], directory, f"bin{bin_offset}")
+    _, samples = run_tones(image, [(bin_offset, amplitude)], directory, f"bin{bin_offset}", cycles)
     return gain_db(samples, bin_offset, amplitude)
+
+
+def settled_response_db(image, bin_offset, amplitude, directory, tolerance_db=0.1,
+                        longest=CYCLES + 4 * CYCLES_PER_RECORD):
+    """Gain of one tone, read on the first run length that a run one record longer confirms
+    within tolerance_db; returns the gain and that length in LO cycles."""
+    cycles = CYCLES
+    reading = response_db(image, bin_offset, amplitude, directory, cycles)
+    while cycles + CYCLES_PER_RECORD <= longest:
+        longer = response_db(image, bin_offset, amplitude, directory, cycles + CYCLES_PER_RECORD)
+        if abs(longer - reading) <= tolerance_db:
+            return reading, cycles
+        cycles, reading = cycles + CYCLES_PER_RECORD, longer
+    raise ModelError(f"bin {bin_offset} still moves by more than {tolerance_db} dB a record at {cycles} cycles")
 
 
 def main(argv):

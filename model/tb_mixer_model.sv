@@ -11,16 +11,16 @@ module tb_mixer_model #(
     parameter real c_h   = 14e-12,
     parameter real c_r   = 2e-12,
     parameter real c_b   = 8e-12,
-    parameter real r_vcm = 50.0,
+    parameter real r_vcm = 30.0,
+    parameter real l_vcm = 20e-9,
     parameter real c_vcm = 30e-12
 );
 
     // Same timing as the transistor benches: LO from 1.2 ns, clk8 0.2 ns ahead,
-    // reset released after 24 LO cycles, 560 cycles in all
+    // reset released after 24 LO cycles, 560 cycles after it unless +cycles= asks for more
     localparam real PERIOD = 1e9 / flo;
     localparam real T_LO = 1.2;
     localparam real T_RELEASE = 24 * PERIOD + 0.35;
-    localparam real T_STOP = T_RELEASE + 560 * PERIOD;
     localparam real CLOCK_TO_OUTPUT = 0.3;
     localparam int STEPS = 64;
     localparam int MAX_TONES = 4;
@@ -37,6 +37,7 @@ module tb_mixer_model #(
     logic dump_a_line, dump_b_line, rst_a_line, rst_b_line;
 
     int tones;
+    int cycles;
     real bin [0:MAX_TONES-1];
     real amplitude [0:MAX_TONES-1];
     real phase [0:MAX_TONES-1];
@@ -58,7 +59,7 @@ module tb_mixer_model #(
 
     mixer_model #(
         .gm(gm), .ro(ro), .ron(ron), .c_tap(c_tap), .c_h(c_h), .c_r(c_r), .c_b(c_b),
-        .r_vcm(r_vcm), .c_vcm(c_vcm)
+        .r_vcm(r_vcm), .l_vcm(l_vcm), .c_vcm(c_vcm)
     ) dut (
         .rf(rf), .lo(lo), .int_a(int_a_line), .int_b(int_b_line),
         .dump_a(dump_a_line), .dump_b(dump_b_line), .rst_a(rst_a_line), .rst_b(rst_b_line),
@@ -121,12 +122,14 @@ module tb_mixer_model #(
             if ($value$plusargs($sformatf("amp%0d=%%f", k), value)) amplitude[k] = value;
             if ($value$plusargs($sformatf("phase%0d=%%f", k), value)) phase[k] = value;
         end
+        if (!$value$plusargs("cycles=%d", cycles)) cycles = 560;
+        if (cycles < 256) $fatal(1, "a run of %0d cycles holds no whole record", cycles);
         if (!$value$plusargs("samples=%s", samples_path)) samples_path = "model_samples.txt";
         samples_file = $fopen(samples_path, "w");
         if (samples_file == 0) $fatal(1, "cannot write %s", samples_path);
         $fdisplay(samples_file, "# time out");
         $display("h = %.6f", dut.leakage_factor(1.0 / flo));
-        #(T_STOP);
+        #(T_RELEASE + cycles * PERIOD);
         $fclose(samples_file);
         $finish;
     end

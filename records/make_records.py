@@ -10,6 +10,8 @@ import sys
 import tempfile
 import time
 
+import numpy as np
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "measure"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
@@ -21,11 +23,13 @@ import run_model  # noqa: E402
 
 WANTED_BIN = 1
 WANTED_DBM = -45
-FILTER_BINS = range(0, 97)                      # DC to 3 fs / 8 on the LO / 256 grid
-FILTER_TRANSISTOR_BINS = (1, 2, 3, 33, 34, 66)  # none lands on bin 0 or 4 of the record
-BLOCKER_BIN = 34                                # fs / 8 + LO / 128
+FILTER_BINS = range(0, 97)                                 # DC to 3 fs / 8 on the LO / 256 grid
+FILTER_TRANSISTOR_BINS = (1, 2, 3, 8, 23, 33, 34, 41, 66)
+DEEP_DB = -45                                              # model points this far below the wanted tone want a check
+QUADRATURE = (0.0, 90.0)
+BLOCKER_BIN = 34                                           # fs / 8 + LO / 128
 BLOCKER_LEVELS = (-40, -30, -20, -15, -10, -5)
-BLOCKER_OFFSETS = (10, 18, 34, 66, 130)         # all land on bin 2, clear of the wanted tone
+BLOCKER_OFFSETS = (10, 18, 34, 66, 130)                    # all land on bin 2, clear of the wanted tone
 BLOCKER_OFFSET_DBM = -30
 
 
@@ -33,66 +37,185 @@ def available(dbm):
     return math.sqrt(100 * 10 ** ((dbm - 30) / 10))
 
 
-def transistor_gain(job):
-    """One transient; returns the gain of the first tone in dB, or the error as text."""
-    name, flo, tones, header, netlist, directory = job
+def on_real_bin(bin_offset):
+    """A tone that lands on bin 0 or 4 of the record, whose size there follows its phase."""
+    return run_model.output_bin(bin_offset) in (0, run_model.BINS_PER_READ // 2)
+
+
+# Transistor runs
+
+
+def transient(job):
+    """One transient of the analog core; returns its waveform file, or the error as text."""
+    name, flo, tones, phase, cycles, header, netlist, directory = job
     folder = os.path.join(directory, name)
     os.makedirs(folder, exist_ok=True)
     try:
         spice_deck.ngspice(folder, "run.sp",
-                            spice_deck.deck(f"Record run {name}", header, netlist,
-                                             model_bench.transistor_body(ROOT, flo, tones)),
-                            "run.log")
-        bin_offset = tones[0][0]
-        gain, _ = coherent_fft.run_gain(os.path.join(folder, "model_transistors.txt"), bin_offset / 256,
-                                        k=run_model.output_bin(bin_offset))
-        return gain
-    except (spice_deck.BenchError, coherent_fft.ReadoutError, OSError) as error:
+                           spice_deck.deck(f"Record run {name}", header, netlist,
+                                           model_bench.transistor_body(ROOT, flo, tones, phase, cycles)),
+                           "run.log")
+    except (spice_deck.BenchError, OSError) as error:
         return f"FAILED: {error}"
+    return os.path.join(folder, "model_transistors.txt")
 
 
 def run_all(jobs, workers):
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
-        return dict(zip((job[0] for job in jobs), pool.map(transistor_gain, jobs)))
+        return dict(zip((job[0] for job in jobs), pool.map(transient, jobs)))
+
+
+def tone_gain(path, bin_offset):
+    """Gain of the first tone to the bin of the record that it lands on."""
+    gain, _ = coherent_fft.run_gain(path, bin_offset / 256, k=run_model.output_bin(bin_offset))
+    return gain
+
+
+def quadrature_gains(paths, reference, bin_offset):
+    """Gains of a tone, from runs at the phases of QUADRATURE, to a real bin of the record.
+
+    Out's own level (about 0.35 V, still settling with the filter) sits in bin 0,
+    so each record is taken less that of a run without the tone, read at the same
+    instants.
+    """
+    _, reference_instants, _, reference_samples = coherent_fft.read_run(reference)
+    gains = []
+    for path in paths:
+        wave, instants, flo, samples = coherent_fft.read_run(path)
+        last = slice(-run_model.READS_PER_RECORD, None)
+        if len(instants) != len(reference_instants) or \
+                np.max(np.abs(instants[last] - reference_instants[last])) > 1e-12:
+            raise coherent_fft.ReadoutError(f"{path} is not read at the instants of {reference}")
+        tone = coherent_fft.source_amplitude(path, wave, instants, flo * (1 + bin_offset / 256))
+        gains.append(coherent_fft.bin_amplitude(samples - reference_samples, run_model.output_bin(bin_offset)) / tone)
+    return gains
+
+
+def db(value):
+    if not value > 0:
+        raise coherent_fft.ReadoutError("zero output in the tone's bin")
+    return 20 * math.log10(value)
+
+
+def read_point(waves, bin_offset, cycles):
+    """The transistor gain at one bin in dB with the gains of its phases, or the error as text."""
+    try:
+        if on_real_bin(bin_offset):
+            paths = [waves[f"bin{bin_offset}_{phase:g}"] for phase in QUADRATURE]
+            reference = waves[f"quiet{cycles}"]
+            for path in paths + [reference]:
+                if path.startswith("FAILED"):
+                    return path, []
+            gains = quadrature_gains(paths, reference, bin_offset)
+            return db(math.hypot(*gains)), gains
+        path = waves[f"bin{bin_offset}"]
+        if path.startswith("FAILED"):
+            return path, []
+        return tone_gain(path, bin_offset), []
+    except (coherent_fft.ReadoutError, OSError) as error:
+        return f"FAILED: {error}", []
 
 
 def cell(value, width=10):
     return f"{value:{width}.2f}" if isinstance(value, float) else f"{'-':>{width}}"
 
 
+# Filter record
+
+
+def filter_lines(flo, model, cycles, transistors):
+    """The table: model and transistor gains by bin (a failed or absent transistor point is not a float),
+    with each bin's run length and a 1 on every deep model point that no transistor point checks."""
+    lines = ["offset_bins  offset_mhz  run_cycles  model_db  model_rel_db  transistors_db  transistors_rel_db  unchecked"]
+    wanted_model = model[WANTED_BIN]
+    wanted_transistors = transistors.get(WANTED_BIN)
+    for k in sorted(model):
+        measured = transistors.get(k)
+        checked = isinstance(measured, float)
+        relative = measured - wanted_transistors if checked and isinstance(wanted_transistors, float) else None
+        unchecked = int(model[k] - wanted_model < DEEP_DB and not checked)
+        lines.append(f"{k:11d} {k * flo / 256 / 1e6:11.3f} {cycles[k]:11d} {model[k]:9.2f} "
+                     f"{model[k] - wanted_model:13.2f} {cell(measured, 15)} {cell(relative, 18)} {unchecked:10d}")
+    return lines
+
+
 def filter_record(context, workers):
     flo, header, netlist, directory, parameters = context
+    amplitude = available(WANTED_DBM)
     with tempfile.TemporaryDirectory(dir=directory) as scratch:
         image = run_model.compile_model(parameters, flo, scratch)
-        model = {k: run_model.response_db(image, k, available(WANTED_DBM), scratch) for k in FILTER_BINS}
-    jobs = [(f"bin{k}", flo, [(k, WANTED_DBM)], header, netlist, directory) for k in FILTER_TRANSISTOR_BINS]
-    transistors = run_all(jobs, workers)
+        settled = {k: run_model.settled_response_db(image, k, amplitude, scratch) for k in FILTER_BINS}
+        model = {k: value for k, (value, _) in settled.items()}
+        cycles = {k: length for k, (_, length) in settled.items()}
+        model_phases = {k: run_model.quadrature_gains(image, k, amplitude, scratch, cycles[k])
+                        for k in FILTER_TRANSISTOR_BINS if on_real_bin(k)}
 
-    lines = ["offset_bins  offset_mhz  model_db  model_rel_db  transistors_db  transistors_rel_db"]
-    wanted_model = model[WANTED_BIN]
-    wanted_transistors = transistors.get(f"bin{WANTED_BIN}")
-    for k in FILTER_BINS:
-        measured = transistors.get(f"bin{k}")
-        relative = (measured - wanted_transistors
-                    if isinstance(measured, float) and isinstance(wanted_transistors, float) else None)
-        lines.append(f"{k:11d} {k * flo / 256 / 1e6:11.3f} {model[k]:9.2f} {model[k] - wanted_model:13.2f} "
-                     f"{cell(measured, 15)} {cell(relative, 19)}")
-    failures = [f"transistor run {name}: {value}" for name, value in transistors.items() if isinstance(value, str)]
-    return lines, failures
+    jobs = []
+    for k in FILTER_TRANSISTOR_BINS:
+        if on_real_bin(k):
+            jobs += [(f"bin{k}_{phase:g}", flo, [(k, WANTED_DBM)], phase, cycles[k]) for phase in QUADRATURE]
+            jobs.append((f"quiet{cycles[k]}", flo, [(k, -300)], 0.0, cycles[k]))
+        else:
+            jobs.append((f"bin{k}", flo, [(k, WANTED_DBM)], 0.0, cycles[k]))
+    jobs = list({job[0]: job + (header, netlist, directory) for job in jobs}.values())
+    waves = run_all(jobs, workers)
+
+    readings = {k: read_point(waves, k, cycles[k]) for k in FILTER_TRANSISTOR_BINS}
+    transistors = {k: value for k, (value, _) in readings.items()}
+    notes = [
+        "run_cycles: LO cycles that the run lasts after the reset. Each bin is read after 560 cycles, or a record",
+        "(256 cycles) longer at a time until a run one record longer moves the model's reading by at most",
+        "0.1 dB; its transistor point runs as long. The filter's start-up decays by about 0.6 a read, and",
+        "bins on bin 0 of the record (multiples of 8) read it with the tone, so they and some deep bins",
+        "need 816 cycles. A tone on bin 0 or 4 of the record is run at 0 and 90 degrees, and the two are",
+        "added in quadrature. On transistors each of these records is taken less that of a run without the",
+        "tone, which removes out's own level (about 0.35 V, settling with the filter).",
+        f"unchecked: 1 where the model is more than {-DEEP_DB} dB below the wanted tone and no transistor point",
+        "checks it, so that only the model gives that point.",
+    ]
+    for k in model_phases:
+        gains = readings[k][1]
+        notes.append(f"Bin {k} at 0 and 90 degrees: model {phase_text(model_phases[k])} dB, "
+                     + (f"transistors {phase_text(gains)} dB." if gains else "no transistor point."))
+    quiet = [name for name in waves if name.startswith("quiet") and not waves[name].startswith("FAILED")]
+    if quiet and isinstance(transistors.get(WANTED_BIN), float):
+        notes.append(floor_text(waves[quiet[0]], transistors[WANTED_BIN] + db(amplitude)))
+    failures = [f"transistor point at bin {k}: {value}" for k, value in transistors.items() if isinstance(value, str)]
+    return [f"# {note}" for note in notes] + filter_lines(flo, model, cycles, transistors), failures
+
+
+def phase_text(gains):
+    return " and ".join(f"{20 * math.log10(gain):.2f}" if gain > 0 else "zero" for gain in gains)
+
+
+def floor_text(path, wanted_dbv):
+    """How far below the wanted tone a run without any tone reads in bins 1 to 3 of its record."""
+    try:
+        _, _, _, samples = coherent_fft.read_run(path)
+        worst = max(coherent_fft.bin_amplitude(samples, k) for k in (1, 2, 3))
+    except (coherent_fft.ReadoutError, OSError) as error:
+        return f"The run without the tone could not be read for its floor: {error}"
+    return (f"The run without the tone reads {db(worst) - wanted_dbv:.1f} dB against the wanted tone in bins 1 "
+            "to 3, which is about as deep as a transistor point can be read.")
 
 
 def blocker_record(context, workers):
     flo, header, netlist, directory, parameters = context
     with tempfile.TemporaryDirectory(dir=directory) as scratch:
         image = run_model.compile_model(parameters, flo, scratch)
-        model = {k: run_model.response_db(image, k, available(WANTED_DBM), scratch)
+        model = {k: run_model.settled_response_db(image, k, available(WANTED_DBM), scratch)[0]
                  for k in {WANTED_BIN, *BLOCKER_OFFSETS}}
     cases = [("reference", None, None)]
     cases += [(f"level{level}", BLOCKER_BIN, level) for level in BLOCKER_LEVELS]
     cases += [(f"offset{k}", k, BLOCKER_OFFSET_DBM) for k in BLOCKER_OFFSETS if k != BLOCKER_BIN]
-    jobs = [(name, flo, [(WANTED_BIN, WANTED_DBM)] + ([(k, level)] if k else []), header, netlist, directory)
-            for name, k, level in cases]
-    transistors = run_all(jobs, workers)
+    jobs = [(name, flo, [(WANTED_BIN, WANTED_DBM)] + ([(k, level)] if k else []), 0.0, run_model.CYCLES,
+             header, netlist, directory) for name, k, level in cases]
+    transistors = {}
+    for name, path in run_all(jobs, workers).items():
+        try:
+            transistors[name] = path if path.startswith("FAILED") else tone_gain(path, WANTED_BIN)
+        except (coherent_fft.ReadoutError, OSError) as error:
+            transistors[name] = f"FAILED: {error}"
 
     reference = transistors["reference"]
     lines = ["blocker_bins  blocker_mhz  blocker_dbm  model_blocker_rel_db  transistors_gain_db  drop_db"]
@@ -130,7 +253,8 @@ def main(argv=None):
     parser.add_argument("record", choices=sorted(RECORDS))
     parser.add_argument("--out", required=True, help="table to write, such as records/filter_response.txt")
     parser.add_argument("--flo", type=float, default=770e6)
-    parser.add_argument("--jobs", type=int, default=4, help="transistor runs at once, one core each")
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("RECORD_JOBS", "4")),
+                        help="transistor runs at once, one core each (default RECORD_JOBS or 4)")
     parser.add_argument("--command", default="", help="the command line to write into the record")
     args = parser.parse_args(argv)
     try:
@@ -148,7 +272,7 @@ def main(argv=None):
     try:
         parameters, figures = model_bench.block_figures(directory, header, netlist, args.flo)
         lines, failures = RECORDS[args.record]((args.flo, header, netlist, directory, parameters), args.jobs)
-    except (spice_deck.BenchError, run_model.ModelError, OSError) as error:
+    except (spice_deck.BenchError, run_model.ModelError, coherent_fft.ReadoutError, OSError) as error:
         failures.append(f"record stopped: {error}")
 
     text = [f"# {TITLES[args.record]}",

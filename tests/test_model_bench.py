@@ -4,17 +4,21 @@ import math
 import os
 import sys
 
+import numpy as np
 import pytest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "measure"))
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "records"))
 
+import coherent_fft  # noqa: E402
+import make_records  # noqa: E402
 import model_bench  # noqa: E402
 import spice_deck  # noqa: E402
 
 FLO = 770e6
 KNOWN = dict(gm=7.5e-3, ro=26e3, ron=350.0, c_tap=115e-15, c_h=15e-12, c_r=2.1e-12, c_b=8.8e-12,
-             r_vcm=37.0, c_vcm=30e-12)
+             r_vcm=31.0, l_vcm=19.5e-9, c_vcm=33.5e-12)
 C_OUT_GM = 50e-15
 C_TAP_BANK = 65e-15
 RON_LO = 35.0
@@ -37,8 +41,6 @@ def known_values(p=KNOWN):
     values = {
         "gm_emf": 0.5 * p["gm"] * complex(math.cos(2.9), math.sin(2.9)),
         "y_gm": 1 / p["ro"] + 1j * w_lo * C_OUT_GM,
-        "z_vcm_if": complex(p["r_vcm"] * 0.8, p["r_vcm"] * 0.6),
-        "z_vcm_lo": 1 / complex(0.002, w_lo * p["c_vcm"]),
         "y_tap_open_cap": y_open_cap,
         "y_tap_open_lo": 1j * w_lo * (p["c_tap"] - C_OUT_GM),
         "y_out_open_cap": y_out_open(cap),
@@ -50,6 +52,8 @@ def known_values(p=KNOWN):
         "y_tap_hist_cap": y_hist_cap,
         "y_tap_int_cap": y_int_cap,
     }
+    for k in model_bench.VCM_POINTS:
+        values[f"z_vcm_{k}"] = complex(model_bench.vcm_impedance(p["r_vcm"], p["l_vcm"], p["c_vcm"], k * FLO / 256))
     return values
 
 
@@ -78,7 +82,7 @@ def test_known_answer():
     assert details["c_out_gm"] == pytest.approx(C_OUT_GM, rel=1e-6)
 
 
-@pytest.mark.parametrize("name", ["gm", "ro", "ron", "c_h", "c_r", "c_b", "r_vcm", "c_vcm"])
+@pytest.mark.parametrize("name", ["gm", "ro", "ron", "c_h", "c_r", "c_b", "r_vcm", "l_vcm", "c_vcm"])
 def test_twice_the_element_reads_twice(name):
     doubled, _ = extract(known_log(dict(KNOWN, **{name: 2 * KNOWN[name]})))
     assert doubled[name] == pytest.approx(2 * KNOWN[name], rel=2e-3)
@@ -91,12 +95,18 @@ def test_gm_is_per_available_volt():
 
 
 def test_tt_log_of_the_bench():
+    # The log of benches/model_blocks.sp from signoff sim signoff/mixer.toml model_blocks --corner tt
     with open(os.path.join(HERE, "cases", "model", "blocks_tt.log")) as handle:
-        parameters, _ = extract(handle.read())
+        parameters, details = extract(handle.read())
     assert parameters["c_h"] / parameters["c_r"] == pytest.approx(7, rel=0.02)
     assert parameters["c_b"] / parameters["c_r"] == pytest.approx(4, rel=0.05)
     assert 5e-3 < parameters["gm"] < 11e-3
     assert 50 < parameters["ron"] < 1000
+    # The reference's sweep at tt: 31 ohm, 19.5 nH and 33.5 pF within about 4% of |Z| at every point
+    assert parameters["r_vcm"] == pytest.approx(31, rel=0.03)
+    assert parameters["l_vcm"] == pytest.approx(19.5e-9, rel=0.05)
+    assert parameters["c_vcm"] == pytest.approx(33.5e-12, rel=0.03)
+    assert details["vcm_miss"] < 0.05
 
 
 def test_missing_figure_fails():
@@ -131,3 +141,200 @@ def test_inline_fills_root(tmp_path):
     outer.write_text("title\n.include $ROOT/inner.inc\n.end\n")
     text = spice_deck.inline(str(outer), str(tmp_path))
     assert "R1 a b 1k" in text and "$ROOT" not in text and ".include" not in text
+
+
+# vcm reference
+
+
+def network_points(r, l, c, ks=model_bench.VCM_POINTS):
+    return {k * FLO / 256: complex(model_bench.vcm_impedance(r, l, c, k * FLO / 256)) for k in ks}
+
+
+@pytest.mark.parametrize("r, l, c", [(31.0, 19.5e-9, 33.5e-12), (100.0, 2e-9, 30e-12), (5.0, 40e-9, 20e-12)])
+def test_vcm_fit_known_network(r, l, c):
+    # One network that rings, one that is overdamped, one with a sharp resonance inside the points
+    fitted_r, fitted_l, fitted_c, miss = model_bench.fit_vcm(network_points(r, l, c))
+    assert (fitted_r, fitted_l, fitted_c) == pytest.approx((r, l, c), rel=1e-4)
+    assert miss < 1e-5
+
+
+def test_vcm_fit_known_answer_through_the_log():
+    values = known_values(dict(KNOWN, r_vcm=25.0, l_vcm=12e-9, c_vcm=40e-12))
+    parameters, details = extract(log_text(values))
+    assert parameters["r_vcm"] == pytest.approx(25.0, rel=1e-4)
+    assert parameters["l_vcm"] == pytest.approx(12e-9, rel=1e-4)
+    assert parameters["c_vcm"] == pytest.approx(40e-12, rel=1e-4)
+    assert details["vcm_miss"] < 1e-5
+
+
+def test_vcm_fit_misses_a_few_percent():
+    # A 2% error on every point still fits, and its miss is reported
+    points = {f: z * (1.02 if index % 2 else 0.98) for index, (f, z) in enumerate(network_points(31.0, 19.5e-9, 33.5e-12).items())}
+    *_, miss = model_bench.fit_vcm(points)
+    assert 0.005 < miss < model_bench.VCM_FIT_TOLERANCE
+
+
+def test_vcm_network_that_cannot_be_fitted_fails():
+    # A series R and C has no DC path, which (R + sL) || C cannot give
+    points = {f: 30 + 1 / (2j * math.pi * f * 1e-9) for f in network_points(31.0, 19.5e-9, 33.5e-12)}
+    with pytest.raises(model_bench.BenchError, match="does not fit"):
+        model_bench.fit_vcm(points)
+
+
+def test_vcm_fit_needs_three_points():
+    with pytest.raises(model_bench.BenchError, match="three"):
+        model_bench.fit_vcm(network_points(31.0, 19.5e-9, 33.5e-12, ks=(1, 256)))
+
+
+@pytest.mark.parametrize("bad", [0j, complex(float("nan"), 1.0)])
+def test_vcm_point_that_is_zero_or_not_finite_fails(bad):
+    points = network_points(31.0, 19.5e-9, 33.5e-12)
+    points[min(points)] = bad
+    with pytest.raises(model_bench.BenchError, match="zero or not finite"):
+        model_bench.fit_vcm(points)
+
+
+def test_missing_vcm_point_fails():
+    text = "\n".join(line for line in known_log().splitlines() if not line.startswith("z_vcm_8_im"))
+    with pytest.raises(model_bench.BenchError, match="z_vcm_8_im"):
+        extract(text)
+
+
+def test_garbled_vcm_point_fails():
+    text = known_log().replace("z_vcm_64_re = ", "z_vcm_64_re = ohm", 1)
+    with pytest.raises(model_bench.BenchError, match="not a number"):
+        extract(text)
+
+
+# Record runs
+
+
+def test_record_run_adds_its_phase_and_length_after_the_sources():
+    plain = model_bench.transistor_body(os.path.dirname(HERE), FLO)
+    longer = model_bench.transistor_body(os.path.dirname(HERE), FLO, phase=90.0, cycles=816)
+    assert plain.count(".param pha=") == 1 and plain.count(".param tstop=") == 1
+    added = [line for line in longer.splitlines() if line not in plain.splitlines()]
+    assert added == [".param pha=90.0", ".param tstop={trel+816*period}"]
+    # ngspice keeps the last .param, so the additions must follow the sources' defaults
+    assert longer.index(".param pha=90.0") > longer.index(".param pha=0")
+    assert longer.index(".param tstop={trel+816") > longer.index(".param tstop={trel+560")
+
+
+@pytest.mark.parametrize("cycles", [300, 600])
+def test_run_that_misses_the_record_fails(cycles):
+    with pytest.raises(model_bench.BenchError, match="record"):
+        model_bench.transistor_body(os.path.dirname(HERE), FLO, cycles=cycles)
+
+
+PERIOD = 1 / FLO
+STEP = 20e-12
+
+
+def write_run(path, levels, bin_offset=8, emf=0.02, shift=0.0):
+    """A transistor run as wrdata writes it: out holds levels[n] from half a slot after read n."""
+    reads = len(levels)
+    start = 40 * PERIOD
+    time = np.arange(0, start + reads * 32 * PERIOD + 10 * PERIOD, STEP)
+    instants = start + 32 * PERIOD * np.arange(reads) + shift
+
+    def pulses(starts):
+        value = np.zeros_like(time)
+        for begin in starts:
+            value = np.maximum(value, 1.8 * np.clip((time - begin) / 20e-12, 0, 1)
+                               * np.clip((begin + 8 * PERIOD - time) / 20e-12 + 1, 0, 1))
+        return value
+
+    index = np.searchsorted(instants + 4 * PERIOD, time, side="right")
+    out = np.asarray(levels)[np.clip(index - 1, 0, reads - 1)]
+    out[time < instants[0]] = levels[0]
+    columns = {"time": time, "out": out, "emf": emf * np.sin(2 * np.pi * FLO * (1 + bin_offset / 256) * time),
+               "ia0": pulses(instants[0::2]), "ib0": pulses(instants[1::2]), "flo_hz": np.full_like(time, FLO)}
+    with open(path, "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        np.savetxt(handle, np.column_stack(list(columns.values())), fmt="%.12e")
+    return str(path)
+
+
+def settling(reads=17):
+    # out's own level: 0.35 V, settling by 0.6 a read, and an A/B offset on bin 4
+    n = np.arange(reads)
+    return 0.35 + 0.01 * 0.6 ** n + 20e-6 * (-1) ** n
+
+
+def test_quadrature_point_known_answer(tmp_path):
+    # In phase 4 mV and in quadrature 3 mV on bin 0 for 10 mV available: 0.4 and 0.3, so 0.5 (-6.02 dB)
+    quiet = write_run(tmp_path / "quiet.txt", settling())
+    in_phase = write_run(tmp_path / "in_phase.txt", settling() + 0.004)
+    quadrature = write_run(tmp_path / "quadrature.txt", settling() + 0.003)
+    gains = make_records.quadrature_gains([in_phase, quadrature], quiet, 8)
+    assert gains == pytest.approx([0.4, 0.3], rel=1e-4)
+    assert make_records.db(math.hypot(*gains)) == pytest.approx(20 * math.log10(0.5), abs=1e-3)
+
+
+def test_quadrature_point_without_its_quiet_run_reads_out_level(tmp_path):
+    # Read without the subtraction, out's 0.35 V would swamp the tone, so the quiet run is not optional
+    quiet = write_run(tmp_path / "quiet.txt", settling())
+    tone = write_run(tmp_path / "tone.txt", settling() + 0.004)
+    wrong = make_records.quadrature_gains([tone], write_run(tmp_path / "flat.txt", np.zeros(17)), 8)
+    assert wrong[0] > 30
+    assert make_records.quadrature_gains([tone], quiet, 8)[0] == pytest.approx(0.4, rel=1e-4)
+
+
+def test_quadrature_point_read_at_other_instants_fails(tmp_path):
+    quiet = write_run(tmp_path / "quiet.txt", settling(), shift=0.5e-9)
+    tone = write_run(tmp_path / "tone.txt", settling() + 0.004)
+    with pytest.raises(coherent_fft.ReadoutError, match="instants"):
+        make_records.quadrature_gains([tone], quiet, 8)
+
+
+def test_quadrature_point_with_a_missing_run_fails(tmp_path):
+    tone = write_run(tmp_path / "tone.txt", settling() + 0.004)
+    with pytest.raises(coherent_fft.ReadoutError, match="no such file"):
+        make_records.quadrature_gains([tone], str(tmp_path / "quiet.txt"), 8)
+
+
+def test_point_with_a_failed_run_keeps_its_failure(tmp_path):
+    tone = write_run(tmp_path / "tone.txt", settling() + 0.004)
+    waves = {"bin8_0": tone, "bin8_90": tone, "quiet816": "FAILED: ngspice run.sp failed"}
+    value, gains = make_records.read_point(waves, 8, 816)
+    assert value.startswith("FAILED") and gains == []
+
+
+def test_point_with_a_garbled_run_fails(tmp_path):
+    path = tmp_path / "bin23.txt"
+    path.write_text("time out emf ia0 ib0 flo_hz\n0 0.35 0 0 0 7.7e8\n1e-11 0.35 x 0 0 7.7e8\n")
+    value, _ = make_records.read_point({"bin23": str(path)}, 23, 560)
+    assert value.startswith("FAILED") and "not a number" in value
+
+
+# Filter record table
+
+
+def table(lines):
+    header, *rows = [line.split() for line in lines]
+    for row in rows:
+        assert len(row) == len(header)
+        for field in row:
+            assert field == "-" or math.isfinite(float(field))
+    return [dict(zip(header, row)) for row in rows]
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3, 4, 5), (5, 4, 3, 2, 1, 0)])
+def test_deep_model_points_without_a_transistor_point_are_marked(order):
+    # 2 is shallow, 3 deep and checked, 4 deep with no point, 5 deep with a failed point
+    values = {0: 17.0, 1: 11.0, 2: -30.0, 3: -40.0, 4: -40.0, 5: -36.0}
+    model = {k: values[k] for k in order}
+    cycles = {k: 816 if k == 4 else 560 for k in order}
+    transistors = {1: 11.2, 3: -45.5, 5: "FAILED: no read instants"}
+    rows = {int(row["offset_bins"]): row for row in table(make_records.filter_lines(FLO, model, cycles, transistors))}
+    assert [rows[k]["unchecked"] for k in range(6)] == ["0", "0", "0", "0", "1", "1"]
+    assert rows[3]["transistors_rel_db"] == "-56.70"
+    assert rows[4]["run_cycles"] == "816"
+    assert rows[5]["transistors_db"] == "-"
+
+
+def test_deep_point_is_judged_against_the_model_wanted_tone():
+    # -45 dB below the wanted tone is the edge: only a point further down is marked
+    model = {1: 11.0, 2: 11.0 - 45.0, 3: 11.0 - 45.01}
+    rows = table(make_records.filter_lines(FLO, model, dict.fromkeys(model, 560), {1: 11.2}))
+    assert [row["unchecked"] for row in rows] == ["0", "0", "1"]
