@@ -100,13 +100,19 @@ def gain_db(samples, bin_offset, amplitude):
     return 20 * math.log10(value)
 
 
+def real_bin(samples, k):
+    """Bin 0 or 4 of a record, which is real, with its sign."""
+    n = len(samples)
+    return float(np.sum(samples * np.cos(2 * np.pi * k * np.arange(n) / n))) / n
+
+
 def quadrature_gains(image, bin_offset, amplitude, directory, cycles=CYCLES):
-    """Gains of a tone at 0 and at 90 degrees to a real bin of the record (0 or 4)."""
+    """Gains, with their signs, of a tone at 0 and at 90 degrees to a real bin of the record (0 or 4)."""
     gains = []
     for phase in (0.0, 90.0):
         _, samples = run_tones(image, [(bin_offset, amplitude, phase)], directory,
                                f"bin{bin_offset}_{phase:g}", cycles)
-        gains.append(bin_amplitude(samples, output_bin(bin_offset)) / amplitude)
+        gains.append(real_bin(samples, output_bin(bin_offset)) / amplitude)
     return gains
 
 

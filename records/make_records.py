@@ -2,6 +2,7 @@
 """Long records: the filter response and the blocker sweeps, model beside transistors."""
 
 import argparse
+import cmath
 import concurrent.futures
 import math
 import os
@@ -26,7 +27,7 @@ WANTED_DBM = -45
 FILTER_BINS = range(0, 97)                                 # DC to 3 fs / 8 on the LO / 256 grid
 FILTER_TRANSISTOR_BINS = (1, 2, 3, 8, 23, 33, 34, 41, 66)
 DEEP_DB = -45                                              # model points this far below the wanted tone want a check
-QUADRATURE = (0.0, 90.0)
+PAIRS = ((0.0, 180.0), (90.0, 270.0))                     # a tone on bin 0 or 4 of the record, in phase and in quadrature
 BLOCKER_BIN = 34                                           # fs / 8 + LO / 128
 BLOCKER_LEVELS = (-40, -30, -20, -15, -10, -5)
 BLOCKER_OFFSETS = (10, 18, 34, 66, 130)                    # all land on bin 2, clear of the wanted tone
@@ -71,23 +72,32 @@ def tone_gain(path, bin_offset):
     return gain
 
 
-def quadrature_gains(paths, reference, bin_offset):
-    """Gains of a tone, from runs at the phases of QUADRATURE, to a real bin of the record.
+def opposite_pair(path, opposite, bin_offset):
+    """Half the difference and half the sum of the records of a run and of the run with its tone
+    turned by 180 degrees, read at the same instants, and the tone's available voltage."""
+    wave, instants, flo, samples = coherent_fft.read_run(path)
+    _, opposite_instants, _, opposite_samples = coherent_fft.read_run(opposite)
+    last = slice(-run_model.READS_PER_RECORD, None)
+    if len(instants) != len(opposite_instants) or \
+            np.max(np.abs(instants[last] - opposite_instants[last])) > 1e-12:
+        raise coherent_fft.ReadoutError(f"{path} is not read at the instants of {opposite}")
+    tone = coherent_fft.source_amplitude(path, wave, instants, flo * (1 + bin_offset / 256))
+    return 0.5 * (samples - opposite_samples), 0.5 * (samples + opposite_samples), tone
 
-    Out's own level (about 0.35 V, still settling with the filter) sits in bin 0,
-    so each record is taken less that of a run without the tone, read at the same
-    instants.
+
+def quadrature_gains(pairs, bin_offset):
+    """Gains, with their signs, of a tone to a real bin of the record, from a pair of runs in phase
+    and a pair in quadrature, each pair a run and its opposite.
+
+    Out's own level (about 0.35 V, still settling with the filter) sits in bin 0
+    with the tone. The transient's error moves that level by about a millivolt
+    from one run to the next, but by much less between runs of the same activity,
+    so each phase is read as half the difference of a run and its opposite.
     """
-    _, reference_instants, _, reference_samples = coherent_fft.read_run(reference)
     gains = []
-    for path in paths:
-        wave, instants, flo, samples = coherent_fft.read_run(path)
-        last = slice(-run_model.READS_PER_RECORD, None)
-        if len(instants) != len(reference_instants) or \
-                np.max(np.abs(instants[last] - reference_instants[last])) > 1e-12:
-            raise coherent_fft.ReadoutError(f"{path} is not read at the instants of {reference}")
-        tone = coherent_fft.source_amplitude(path, wave, instants, flo * (1 + bin_offset / 256))
-        gains.append(coherent_fft.bin_amplitude(samples - reference_samples, run_model.output_bin(bin_offset)) / tone)
+    for path, opposite in pairs:
+        difference, _, tone = opposite_pair(path, opposite, bin_offset)
+        gains.append(run_model.real_bin(difference, run_model.output_bin(bin_offset)) / tone)
     return gains
 
 
@@ -97,16 +107,15 @@ def db(value):
     return 20 * math.log10(value)
 
 
-def read_point(waves, bin_offset, cycles):
+def read_point(waves, bin_offset):
     """The transistor gain at one bin in dB with the gains of its phases, or the error as text."""
     try:
         if on_real_bin(bin_offset):
-            paths = [waves[f"bin{bin_offset}_{phase:g}"] for phase in QUADRATURE]
-            reference = waves[f"quiet{cycles}"]
-            for path in paths + [reference]:
-                if path.startswith("FAILED"):
-                    return path, []
-            gains = quadrature_gains(paths, reference, bin_offset)
+            names = [[f"bin{bin_offset}_{phase:g}" for phase in pair] for pair in PAIRS]
+            for name in sum(names, []):
+                if waves[name].startswith("FAILED"):
+                    return waves[name], []
+            gains = quadrature_gains([[waves[name] for name in pair] for pair in names], bin_offset)
             return db(math.hypot(*gains)), gains
         path = waves[f"bin{bin_offset}"]
         if path.startswith("FAILED"):
@@ -149,54 +158,96 @@ def filter_record(context, workers):
         cycles = {k: length for k, (_, length) in settled.items()}
         model_phases = {k: run_model.quadrature_gains(image, k, amplitude, scratch, cycles[k])
                         for k in FILTER_TRANSISTOR_BINS if on_real_bin(k)}
+        _, samples = run_model.run_tones(image, [(WANTED_BIN, amplitude)], scratch, "wanted", cycles[WANTED_BIN])
+        model_wanted = complex_bin(samples, run_model.output_bin(WANTED_BIN)) / amplitude
 
-    jobs = []
+    jobs = [(f"bin{WANTED_BIN}_180", flo, [(WANTED_BIN, WANTED_DBM)], 180.0, cycles[WANTED_BIN])]
     for k in FILTER_TRANSISTOR_BINS:
         if on_real_bin(k):
-            jobs += [(f"bin{k}_{phase:g}", flo, [(k, WANTED_DBM)], phase, cycles[k]) for phase in QUADRATURE]
-            jobs.append((f"quiet{cycles[k]}", flo, [(k, -300)], 0.0, cycles[k]))
+            jobs += [(f"bin{k}_{phase:g}", flo, [(k, WANTED_DBM)], phase, cycles[k]) for phase in sum(PAIRS, ())]
         else:
             jobs.append((f"bin{k}", flo, [(k, WANTED_DBM)], 0.0, cycles[k]))
-    jobs = list({job[0]: job + (header, netlist, directory) for job in jobs}.values())
-    waves = run_all(jobs, workers)
+    waves = run_all([job + (header, netlist, directory) for job in jobs], workers)
 
-    readings = {k: read_point(waves, k, cycles[k]) for k in FILTER_TRANSISTOR_BINS}
+    readings = {k: read_point(waves, k) for k in FILTER_TRANSISTOR_BINS}
     transistors = {k: value for k, (value, _) in readings.items()}
     notes = [
         "run_cycles: LO cycles that the run lasts after the reset. Each bin is read after 560 cycles, or a record",
         "(256 cycles) longer at a time until a run one record longer moves the model's reading by at most",
-        "0.1 dB; its transistor point runs as long. The filter's start-up decays by about 0.6 a read, and",
-        "bins on bin 0 of the record (multiples of 8) read it with the tone, so they and some deep bins",
-        "need 816 cycles. A tone on bin 0 or 4 of the record is run at 0 and 90 degrees, and the two are",
-        "added in quadrature. On transistors each of these records is taken less that of a run without the",
-        "tone, which removes out's own level (about 0.35 V, settling with the filter).",
+        "0.1 dB, and its transistor point runs as long. The filter's start-up decays by about 0.6 a read,",
+        "and bins on bin 0 of the record (multiples of 8) read it with the tone, so they and some deep bins",
+        "need 816 cycles. A tone on bin 0 or 4 of the record gives a real bin whose size follows its phase,",
+        "so it is run in phase and in quadrature (0 and 90 degrees) and the two are added in quadrature.",
+        "On transistors each phase is half the difference of a run and its opposite (180 and 270 degrees),",
+        "which removes out's own level (about 0.35 V) and most of the transient's error in it.",
         f"unchecked: 1 where the model is more than {-DEEP_DB} dB below the wanted tone and no transistor point",
         "checks it, so that only the model gives that point.",
     ]
+    turn = wanted_turn(waves[f"bin{WANTED_BIN}"], model_wanted)
     for k in model_phases:
-        gains = readings[k][1]
-        notes.append(f"Bin {k} at 0 and 90 degrees: model {phase_text(model_phases[k])} dB, "
-                     + (f"transistors {phase_text(gains)} dB." if gains else "no transistor point."))
-    quiet = [name for name in waves if name.startswith("quiet") and not waves[name].startswith("FAILED")]
-    if quiet and isinstance(transistors.get(WANTED_BIN), float):
-        notes.append(floor_text(waves[quiet[0]], transistors[WANTED_BIN] + db(amplitude)))
+        notes += phase_notes(k, model_phases[k], readings[k][1], turn)
+    if isinstance(transistors.get(WANTED_BIN), float):
+        notes += floor_notes(waves, transistors[WANTED_BIN] + db(amplitude), list(model_phases))
     failures = [f"transistor point at bin {k}: {value}" for k, value in transistors.items() if isinstance(value, str)]
     return [f"# {note}" for note in notes] + filter_lines(flo, model, cycles, transistors), failures
 
 
-def phase_text(gains):
-    return " and ".join(f"{20 * math.log10(gain):.2f}" if gain > 0 else "zero" for gain in gains)
+def complex_bin(samples, k):
+    n = len(samples)
+    return 2 * complex(np.sum(samples * np.exp(-2j * np.pi * k * np.arange(n) / n))) / n
 
 
-def floor_text(path, wanted_dbv):
-    """How far below the wanted tone a run without any tone reads in bins 1 to 3 of its record."""
+def complex_gain(gains):
+    """A real bin's gain as a complex number, from the tone at 0 and 90 degrees."""
+    return complex(gains[0], -gains[1])
+
+
+def wanted_turn(path, model_wanted):
+    """Angle in degrees of the transistors' wanted tone against the model's, or None."""
     try:
-        _, _, _, samples = coherent_fft.read_run(path)
-        worst = max(coherent_fft.bin_amplitude(samples, k) for k in (1, 2, 3))
-    except (coherent_fft.ReadoutError, OSError) as error:
-        return f"The run without the tone could not be read for its floor: {error}"
-    return (f"The run without the tone reads {db(worst) - wanted_dbv:.1f} dB against the wanted tone in bins 1 "
-            "to 3, which is about as deep as a transistor point can be read.")
+        wave, instants, flo, samples = coherent_fft.read_run(path)
+        tone = coherent_fft.source_amplitude(path, wave, instants, flo * (1 + WANTED_BIN / 256))
+        return math.degrees(cmath.phase(complex_bin(samples, run_model.output_bin(WANTED_BIN)) / tone / model_wanted))
+    except (coherent_fft.ReadoutError, OSError, ZeroDivisionError):
+        return None
+
+
+def phase_notes(k, model_gains, transistor_gains, turn):
+    model = complex_gain(model_gains)
+    text = f"Bin {k} as a complex gain from its two phases: model {db(abs(model)):.2f} dB at " \
+           f"{math.degrees(cmath.phase(model)):.0f} degrees"
+    if not transistor_gains or turn is None:
+        return [text + ", and no transistor point to compare."]
+    transistors = complex_gain(transistor_gains)
+    return [text + f", transistors {db(abs(transistors)):.2f} dB at {math.degrees(cmath.phase(transistors)):.0f} "
+            f"degrees. The transistors turn every tone against the model (the wanted tone by {turn:.0f} degrees),",
+            "because the model takes gm without its phase and samples on an ideal LO edge, and this bin is "
+            f"turned by {math.degrees(cmath.phase(transistors / model)):.0f} degrees,",
+            "so one phase alone would not compare."]
+
+
+def floor_notes(waves, wanted_dbv, real_bins):
+    """How deep the transient's own error lets a transistor point be read, against the wanted tone.
+
+    A run and its opposite add up to out's own level alone, so whatever their half
+    sum holds in bins 1 to 3 is error, as is the difference between the levels that
+    the two pairs of a real bin leave in bin 0.
+    """
+    notes = []
+    try:
+        _, level, _ = opposite_pair(waves[f"bin{WANTED_BIN}"], waves[f"bin{WANTED_BIN}_180"], WANTED_BIN)
+        worst = max(coherent_fft.bin_amplitude(level, k) for k in (1, 2, 3))
+        notes.append(f"The wanted tone and its opposite add up to {db(worst) - wanted_dbv:.1f} dB against the "
+                     "wanted tone in bins 1 to 3, about as deep as a transistor point can be read there.")
+        for k in real_bins:
+            levels = [opposite_pair(waves[f"bin{k}_{first:g}"], waves[f"bin{k}_{second:g}"], k)[1]
+                      for first, second in PAIRS]
+            apart = coherent_fft.bin_amplitude(levels[0] - levels[1], run_model.output_bin(k))
+            notes.append(f"The two pairs of bin {k} leave out's level {db(apart) - wanted_dbv:.1f} dB apart "
+                         "against the wanted tone, about as deep as that point can be read.")
+    except (coherent_fft.ReadoutError, OSError, KeyError) as error:
+        notes.append(f"The transient's error could not be read: {error}")
+    return notes
 
 
 def blocker_record(context, workers):

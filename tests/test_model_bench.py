@@ -255,56 +255,109 @@ def write_run(path, levels, bin_offset=8, emf=0.02, shift=0.0):
     return str(path)
 
 
-def settling(reads=17):
-    # out's own level: 0.35 V, settling by 0.6 a read, and an A/B offset on bin 4
+def settling(reads=17, offset=0.0, start=0.01):
+    # out's own level: 0.35 V, settling by 0.6 a read, an A/B offset on bin 4, and the transient's error
     n = np.arange(reads)
-    return 0.35 + 0.01 * 0.6 ** n + 20e-6 * (-1) ** n
+    return 0.35 + offset + start * 0.6 ** n + 20e-6 * (-1) ** n
+
+
+def quadrature_runs(tmp_path, in_phase=0.004, quadrature=0.003, offsets=(1e-3, 1.05e-3)):
+    """Runs of bin 8 at 0, 180, 90 and 270 degrees, each pair with its own error in out's level."""
+    runs = {}
+    for (first, second), size, offset in zip(make_records.PAIRS, (in_phase, quadrature), offsets):
+        runs[first] = write_run(tmp_path / f"bin8_{first:g}.txt", settling(offset=offset) + size)
+        runs[second] = write_run(tmp_path / f"bin8_{second:g}.txt", settling(offset=offset) - size)
+    return runs
 
 
 def test_quadrature_point_known_answer(tmp_path):
     # In phase 4 mV and in quadrature 3 mV on bin 0 for 10 mV available: 0.4 and 0.3, so 0.5 (-6.02 dB)
-    quiet = write_run(tmp_path / "quiet.txt", settling())
-    in_phase = write_run(tmp_path / "in_phase.txt", settling() + 0.004)
-    quadrature = write_run(tmp_path / "quadrature.txt", settling() + 0.003)
-    gains = make_records.quadrature_gains([in_phase, quadrature], quiet, 8)
+    runs = quadrature_runs(tmp_path)
+    gains = make_records.quadrature_gains([(runs[0.0], runs[180.0]), (runs[90.0], runs[270.0])], 8)
     assert gains == pytest.approx([0.4, 0.3], rel=1e-4)
     assert make_records.db(math.hypot(*gains)) == pytest.approx(20 * math.log10(0.5), abs=1e-3)
 
 
-def test_quadrature_point_without_its_quiet_run_reads_out_level(tmp_path):
-    # Read without the subtraction, out's 0.35 V would swamp the tone, so the quiet run is not optional
-    quiet = write_run(tmp_path / "quiet.txt", settling())
-    tone = write_run(tmp_path / "tone.txt", settling() + 0.004)
-    wrong = make_records.quadrature_gains([tone], write_run(tmp_path / "flat.txt", np.zeros(17)), 8)
-    assert wrong[0] > 30
-    assert make_records.quadrature_gains([tone], quiet, 8)[0] == pytest.approx(0.4, rel=1e-4)
+def test_quadrature_point_takes_the_phases_in_order(tmp_path):
+    runs = quadrature_runs(tmp_path, in_phase=0.003, quadrature=0.004)
+    gains = make_records.quadrature_gains([(runs[0.0], runs[180.0]), (runs[90.0], runs[270.0])], 8)
+    assert gains == pytest.approx([0.3, 0.4], rel=1e-4)
 
 
-def test_quadrature_point_read_at_other_instants_fails(tmp_path):
-    quiet = write_run(tmp_path / "quiet.txt", settling(), shift=0.5e-9)
+def test_quadrature_point_keeps_its_sign(tmp_path):
+    runs = quadrature_runs(tmp_path, in_phase=-0.004, quadrature=0.003)
+    gains = make_records.quadrature_gains([(runs[0.0], runs[180.0]), (runs[90.0], runs[270.0])], 8)
+    assert gains == pytest.approx([-0.4, 0.3], rel=1e-4)
+
+
+def test_wanted_turn_known_answer(tmp_path):
+    # The record's bin 1 at -120 degrees against a model whose wanted tone sits at 0 degrees
+    n = np.arange(17)
+    path = write_run(tmp_path / "bin1.txt", settling(start=0.0) + 0.004 * np.cos(2 * np.pi * n / 8 - math.radians(120)), 1)
+    assert make_records.wanted_turn(path, 0.4 + 0j) == pytest.approx(-120, abs=0.1)
+    assert make_records.wanted_turn(str(tmp_path / "missing.txt"), 0.4 + 0j) is None
+
+
+def test_phase_notes_known_answer():
+    # Model 0.4 - j(-0.3) = 0.4 + 0.3j at 37 degrees, transistors -0.3 + 0.4j at 127 degrees, 90 degrees on
+    notes = " ".join(make_records.phase_notes(8, [0.4, -0.3], [-0.3, -0.4], 80.0))
+    assert "model -6.02 dB at 37 degrees" in notes
+    assert "transistors -6.02 dB at 127 degrees" in notes
+    assert "the wanted tone by 80 degrees" in notes and "turned by 90 degrees" in notes
+    assert "no transistor point" in make_records.phase_notes(8, [0.4, -0.3], [], 80.0)[0]
+
+
+def test_read_point_of_a_real_bin(tmp_path):
+    runs = quadrature_runs(tmp_path)
+    waves = {f"bin8_{phase:g}": path for phase, path in runs.items()}
+    value, gains = make_records.read_point(waves, 8)
+    assert value == pytest.approx(20 * math.log10(0.5), abs=1e-3)
+    assert gains == pytest.approx([0.4, 0.3], rel=1e-4)
+
+
+def test_opposite_read_at_other_instants_fails(tmp_path):
     tone = write_run(tmp_path / "tone.txt", settling() + 0.004)
+    opposite = write_run(tmp_path / "opposite.txt", settling() - 0.004, shift=0.5e-9)
     with pytest.raises(coherent_fft.ReadoutError, match="instants"):
-        make_records.quadrature_gains([tone], quiet, 8)
+        make_records.quadrature_gains([(tone, opposite)], 8)
 
 
-def test_quadrature_point_with_a_missing_run_fails(tmp_path):
+def test_opposite_missing_fails(tmp_path):
     tone = write_run(tmp_path / "tone.txt", settling() + 0.004)
     with pytest.raises(coherent_fft.ReadoutError, match="no such file"):
-        make_records.quadrature_gains([tone], str(tmp_path / "quiet.txt"), 8)
+        make_records.quadrature_gains([(tone, str(tmp_path / "opposite.txt"))], 8)
 
 
 def test_point_with_a_failed_run_keeps_its_failure(tmp_path):
-    tone = write_run(tmp_path / "tone.txt", settling() + 0.004)
-    waves = {"bin8_0": tone, "bin8_90": tone, "quiet816": "FAILED: ngspice run.sp failed"}
-    value, gains = make_records.read_point(waves, 8, 816)
-    assert value.startswith("FAILED") and gains == []
+    waves = {f"bin8_{phase:g}": path for phase, path in quadrature_runs(tmp_path).items()}
+    waves["bin8_270"] = "FAILED: ngspice run.sp failed"
+    value, gains = make_records.read_point(waves, 8)
+    assert value == "FAILED: ngspice run.sp failed" and gains == []
 
 
 def test_point_with_a_garbled_run_fails(tmp_path):
     path = tmp_path / "bin23.txt"
     path.write_text("time out emf ia0 ib0 flo_hz\n0 0.35 0 0 0 7.7e8\n1e-11 0.35 x 0 0 7.7e8\n")
-    value, _ = make_records.read_point({"bin23": str(path)}, 23, 560)
+    value, _ = make_records.read_point({"bin23": str(path)}, 23)
     assert value.startswith("FAILED") and "not a number" in value
+
+
+def test_floor_notes_known_answer(tmp_path):
+    # The wanted pair adds up to 10 uV on bin 2, and bin 8's pairs leave levels 50 uV apart,
+    # against a wanted tone of 10 mV at out: -60 and -46 dB
+    n = np.arange(17)
+    level = settling(start=0.0) + 10e-6 * np.cos(2 * np.pi * 2 * n / 8)
+    waves = {"bin1": write_run(tmp_path / "bin1.txt", level + 0.004 * np.cos(2 * np.pi * n / 8), 1),
+             "bin1_180": write_run(tmp_path / "bin1_180.txt", level - 0.004 * np.cos(2 * np.pi * n / 8), 1)}
+    waves.update({f"bin8_{phase:g}": path for phase, path in quadrature_runs(tmp_path, offsets=(1e-3, 1.05e-3)).items()})
+    notes = make_records.floor_notes(waves, 20 * math.log10(0.01), [8])
+    assert "-60.0 dB" in notes[0]
+    assert "-46.0 dB" in notes[1]
+
+
+def test_floor_notes_say_when_a_run_is_missing(tmp_path):
+    notes = make_records.floor_notes({"bin1": "FAILED: x", "bin1_180": "FAILED: x"}, -40.0, [])
+    assert notes[0].startswith("The transient's error could not be read")
 
 
 # Filter record table
