@@ -280,13 +280,18 @@ def blocker_record(context, workers):
     return lines, failures
 
 
-def source_state():
-    """The commit that the record was made on, and whether the tree differed from it."""
+def source_state(root=ROOT):
+    """The commit that the record was made on, and whether the tree differed from it.
+
+    The records' own tables are left out, because make records writes the filter
+    record before it starts the blocker record.
+    """
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
                                 text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                                 capture_output=True, text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                                  ":(exclude)records/*.txt"], cwd=root, capture_output=True, text=True,
+                                 check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "an unknown commit (no git)"
     return f"commit {commit}" + (" with uncommitted changes" if changed else "")

@@ -2,6 +2,7 @@
 
 import math
 import os
+import subprocess
 import sys
 
 import numpy as np
@@ -391,3 +392,29 @@ def test_deep_point_is_judged_against_the_model_wanted_tone():
     model = {1: 11.0, 2: 11.0 - 45.0, 3: 11.0 - 45.01}
     rows = table(make_records.filter_lines(FLO, model, dict.fromkeys(model, 560), {1: 11.2}))
     assert [row["unchecked"] for row in rows] == ["0", "0", "1"]
+
+
+# Source state of a record
+
+
+def test_source_state_ignores_the_records_tables(tmp_path):
+    def git(*arguments):
+        subprocess.run(["git", *arguments], cwd=tmp_path, check=True, capture_output=True)
+
+    (tmp_path / "records").mkdir()
+    (tmp_path / "records" / "filter_response.txt").write_text("old\n")
+    (tmp_path / "model.sv").write_text("module m; endmodule\n")
+    git("init", "-q")
+    git("add", ".")
+    git("-c", "user.name=test", "-c", "user.email=test@example.com", "commit", "-q", "-m", "start")
+    assert "uncommitted" not in make_records.source_state(str(tmp_path))
+
+    # A record written by the same make run leaves the tree clean, a changed source does not
+    (tmp_path / "records" / "filter_response.txt").write_text("new\n")
+    assert "uncommitted" not in make_records.source_state(str(tmp_path))
+    (tmp_path / "model.sv").write_text("module m2; endmodule\n")
+    assert make_records.source_state(str(tmp_path)).endswith("with uncommitted changes")
+
+
+def test_source_state_without_git(tmp_path):
+    assert make_records.source_state(str(tmp_path)) == "an unknown commit (no git)"
