@@ -383,6 +383,15 @@ def pyplot():
     return matplotlib.pyplot
 
 
+def unchecked_points(rows, path):
+    """Model points of the filter record that no transistor point checks."""
+    if any("unchecked" not in row for row in rows):
+        raise SystemExit(f"{path}: no unchecked column")
+    if any(row["unchecked"] not in (0, 1) for row in rows):
+        raise SystemExit(f"{path}: unchecked is not 0 or 1")
+    return [row for row in rows if row["unchecked"] == 1]
+
+
 def plot_filter(path, png):
     plt = pyplot()
     rows = read_record(path)
@@ -391,6 +400,10 @@ def plot_filter(path, png):
     points = [row for row in rows if not math.isnan(row["transistors_rel_db"])]
     plt.plot([row["offset_mhz"] for row in points], [row["transistors_rel_db"] for row in points], "o",
              label="transistors")
+    unchecked = unchecked_points(rows, path)
+    plt.plot([row["offset_mhz"] for row in unchecked], [row["model_rel_db"] for row in unchecked], "x",
+             color="grey", markersize=4, label="model alone, > 45 dB down")
+    plt.axhline(-51, color="grey", linestyle=":", linewidth=0.8)
     plt.xlabel("Offset of the tone from the LO (MHz)")
     plt.ylabel("Response against the wanted tone (dB)")
     plt.ylim(-70, 15)

@@ -302,3 +302,30 @@ def test_figures_of_a_real_input_ac_log():
     path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "datasheet", "input_ac_tt_run.log")
     figures = datasheet.log_figures(path, ("idd_ma", "cp_770_ff", "rp_470_ohm", "s11_db"))
     assert figures == {"idd_ma": 0.762013, "cp_770_ff": 215.767, "rp_470_ohm": 5925.36, "s11_db": -31.585}
+
+
+def test_filter_record_unchecked_points(tmp_path):
+    record = tmp_path / "filter.txt"
+    record.write_text("# made by hand\n"
+                      "offset_bins offset_mhz model_rel_db transistors_rel_db unchecked\n"
+                      "1 3.0 0.00 0.00 0\n"
+                      "23 69.2 -50.3 -54.1 0\n"
+                      "25 75.2 -47.0 - 1\n")
+    rows = datasheet.read_record(str(record))
+    assert [row["offset_bins"] for row in datasheet.unchecked_points(rows, str(record))] == [25]
+
+
+def test_filter_record_without_unchecked_column_fails(tmp_path):
+    record = tmp_path / "filter.txt"
+    record.write_text("offset_bins offset_mhz model_rel_db transistors_rel_db\n1 3.0 0.00 0.00\n")
+    rows = datasheet.read_record(str(record))
+    with pytest.raises(SystemExit, match="no unchecked column"):
+        datasheet.unchecked_points(rows, str(record))
+
+
+def test_filter_record_garbled_unchecked_fails(tmp_path):
+    record = tmp_path / "filter.txt"
+    record.write_text("offset_bins offset_mhz model_rel_db transistors_rel_db unchecked\n1 3.0 0.00 0.00 0.5\n")
+    rows = datasheet.read_record(str(record))
+    with pytest.raises(SystemExit, match="not 0 or 1"):
+        datasheet.unchecked_points(rows, str(record))
