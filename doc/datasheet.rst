@@ -86,8 +86,12 @@ IF bin, about 35 dB below.
    Response to a -45 dBm tone at LO + k x LO/256, read in the output bin that it lands on, against
    the wanted tone (k = 1), at tt and 770 MHz. The line is the real-number model with its parameters from the block runs at tt, and
    the points are transistor runs of the analog core with the drawn bank extracted (``make
-   records-filter``, record in records/filter_response.txt, made on commit e6339e8 of the first
-   release and not yet remade for the second).
+   records-filter``, record in records/filter_response.txt, made on commit c976184 of the second
+   release). Crosses mark model points more than 45 dB below the wanted tone that no transistor point
+   checks. Transistor points below about -51 dB (dotted line) lie within the transient's own error,
+   so bins 23 and 41 only bound the response there. Each bin is read once a run one record longer
+   moves it by no more than 0.1 dB, and a tone on a multiple of fs/32 (bin 8) is run in phase and in
+   quadrature with the read instants.
 
 Electrical characteristics
 --------------------------
@@ -106,7 +110,9 @@ model with the transistors at each corner.
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices make
 no noise in a transient. It adds the output noise of the transconductor into the bank from .noise to
-the sampled kT/C noise of Cr and Cb.
+the sampled kT/C noise of Cr and Cb, which it refers to the input through the gain that the same
+bench measures in a transient of the analog core, with Cr and Cb of the drawn bank from its block
+run.
 
 .. figure:: gain_corners.png
 
@@ -120,9 +126,8 @@ the sampled kT/C noise of Cr and Cb.
    Gain drop of a -45 dBm wanted tone against the level of a blocker at LO + fs/8 + LO/128 (left),
    and against the offset of a -30 dBm blocker (right), at tt and 770 MHz. Transistor runs of the
    analog core with the drawn bank extracted (``make records-blocker``, record in
-   records/blocker_sweep.txt, made on commit 556f6fb of the first release and not yet remade for
-   the second). The model is linear, so it gives each blocker's filtering but no
-   drop.
+   records/blocker_sweep.txt, made on commit 8ae3fa1 of the second release). The model is linear, so
+   it gives each blocker's filtering but no drop.
 
 Integration
 -----------
@@ -187,6 +192,18 @@ capacitance returns a little of it to the common mode every cycle. While ``lo`` 
 parked on the common mode, whose own impedance the model carries. Each dump settles the four Cr onto
 Cb through the dump switches' Ron, and each reset settles them onto the common mode.
 
+The common mode is the reference's follower, ``r_vcm`` in series with ``l_vcm``, across the
+decoupling ``c_vcm``:
+
+   Z_vcm(s) = (r_vcm + s l_vcm) / (1 + s r_vcm c_vcm + s^2 l_vcm c_vcm)
+
+The charge parked during LO-low is fed evenly into it over each half cycle, and the voltage on
+``c_vcm`` and the current in ``l_vcm`` are stepped exactly between events. The bench fits the three
+values to the reference's impedance at k x LO/256 for k = 1 to 256 (3 to 770 MHz), and fails if any
+point is missed by more than 10% of its magnitude. A resistor of the impedance's magnitude at IF, as
+the first release had it, puts the FIR's nulls too deep (bin 41 at -73 dB against -54 dB on
+transistors).
+
 The table gives the parameters that ``model`` took at tt in the run named above the results table.
 
 ==========  ==================================================  ==================
@@ -199,8 +216,9 @@ Parameter   Meaning                                             tt, 770 MHz
 ``c_h``     everything on ``hist`` but the Cr                    15.22 pF
 ``c_r``     one Cr with its node                                 2.213 pF
 ``c_b``     everything on ``out``, IF stage included              8.84 pF
-``r_vcm``   common-mode reference at IF                          30.0 ohm
-``c_vcm``   common-mode decoupling, at the LO                    31.0 pF
+``r_vcm``   common-mode follower, series resistance              R_VCM
+``l_vcm``   common-mode follower, series inductance              L_VCM
+``c_vcm``   common-mode decoupling with its route                C_VCM
 ==========  ==================================================  ==================
 
 The bench ``model`` takes every parameter from short AC runs of the blocks at the corner
