@@ -267,6 +267,26 @@ Design failures
 28. **S_int search of the block bench.** ``lo_driver_block`` read an S_int edge at -71% of the cycle at
     ff_hot, because a capture stage can come out of the operating point high and its first fall was
     taken for an edge. The search now starts half a cycle early.
+29. **Resistor common mode in the model.** The first model took the reference as the magnitude of its
+    impedance at IF across its capacitance at the LO. That got the phase wrong above about 30 MHz
+    (22.4 - j13.1 ohm at 100 MHz against 32.1 - j12.6 ohm on the transistors), and the common-mode
+    path sets the response in the FIR's nulls, so bin 41 read -72.8 dB against -54.5 dB on
+    transistors. The model now carries the reference as its follower's R and L across the
+    decoupling, fitted to eight points from the IF to the LO within 4% at every corner.
+30. **Tone-free run as the reference of bin 8.** A tone on bin 8 lands on bin 0 of the record, where
+    ``out``'s own level sits. Subtracting a run without the tone did not remove that level, because
+    the transient's error moves it by about 1.4 mV between runs that differ only in stop time, and
+    by a different 45 uV with and without a tone, half of bin 8's 90 uV. Each phase is now half the
+    difference of a run and the run at the opposite phase, whose levels agree within 0.4 uV.
+31. **Clock input loads from energy.** The energy that the ``lo_in`` and ``clk8`` sources delivered
+    per cycle, divided by vdd squared, read 1.6 and 2.8 fF at ss_cold, against 10.3 and 14.3 fF from
+    the charge of each rising edge. With 50 ps edges on well under a picosecond of RC the pin follows
+    the source, so the charge returns on the falling edge at about the voltage it went in at and only
+    the losses are left. The read-out counts the charge of each rising half-cycle.
+32. **Bottom plates on rf_in.** The bottom plates of Cin and Cinp (18 fF each) sit on ``rf_in``, but
+    no fixture carried them, while the fixtures did carry Cc's. Behind the 25 ohm of the matched
+    source they cost nothing measurable, but they load a stage that drives ``rf_in`` as a voltage.
+    Both fixtures and ``input_ac`` now put 36 fF on ``rf_in``.
 
 Bank layout
 -----------
