@@ -1,11 +1,14 @@
 * Supply, RF source, LO and IF load shared by the whole-circuit and core fixtures
 * The deck sets flo, the two tones (pa, fa, pb, fb, in dBm and Hz) and includes a fixture.
+* A deck that needs a longer record or a longer settling ahead of it raises record_reads (one read
+* every 32 LO cycles) or settling_cycles.
 
 .param period={1/flo} tedge=50p
 .param tlo=1.2n trel={24*period+0.35n}
-.param tstop={trel+560*period}
+.param settling_cycles=304 record_reads=8
+.param tstop={trel+(settling_cycles+32*record_reads)*period}
 .csparam tstop={tstop}
-.csparam trec={tstop-256*period}
+.csparam trec={tstop-32*record_reads*period}
 .csparam vsup={vdd}
 .csparam flo={flo}
 

@@ -14,6 +14,13 @@ IF_BIN = 1
 BLOCKER_BIN = 2
 FLO_TOLERANCE = 1e-3
 
+# Two tones 3 and 5 units of LO/512 above the LO, in a record of 16 reads (see benches/linearity.sp)
+LINEARITY_READS = 16
+LINEARITY_SETTLING = 8
+LINEARITY_SETTLING_LARGE = 16
+LINEARITY_TONES = (3, 5)
+LINEARITY_BINS = (1, 3, 5, 7)
+
 
 class ReadoutError(Exception):
     pass
@@ -70,16 +77,21 @@ def crossings(time, value, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def read_instants(time, slot0, slot4, level):
-    """Read times: the rising edges of the slot-0 and slot-4 integrate lines, in order."""
+def read_instants(time, slot0, slot4, level, reads=READS_PER_RECORD, settling=0):
+    """Read times: the rising edges of the slot-0 and slot-4 integrate lines, in order.
+
+    The record is the last `reads` of them, and at least `settling` reads
+    must come ahead of the one that opens it.
+    """
     edges = np.sort(np.concatenate([crossings(time, slot0, level), crossings(time, slot4, level)]))
-    if len(edges) < READS_PER_RECORD + 1:
-        raise ReadoutError(f"only {len(edges)} read instants, need {READS_PER_RECORD + 1}")
+    if len(edges) < reads + 1 + settling:
+        raise ReadoutError(f"only {len(edges)} read instants, need {reads + 1 + settling} "
+                           f"for {reads} reads after {settling} of settling")
     return edges
 
 
-def lo_frequency(instants):
-    spacing = np.diff(instants[-READS_PER_RECORD - 1:])
+def lo_frequency(instants, reads=READS_PER_RECORD):
+    spacing = np.diff(instants[-reads - 1:])
     if np.ptp(spacing) > 0.01 * np.mean(spacing):
         raise ReadoutError("read instants are not evenly spaced; rotation is broken")
     return LO_CYCLES_PER_READ / np.mean(spacing)
@@ -93,14 +105,14 @@ def deck_frequency(wave, path):
     return float(values[0])
 
 
-def checked_lo_frequency(wave, instants, path):
+def checked_lo_frequency(wave, instants, path, reads=READS_PER_RECORD):
     """LO frequency from the read spacing, which must match the deck's flo.
 
     A record read at the wrong rate (every 16 LO cycles, say) still gives
     evenly spaced reads and a plausible gain, so the spacing alone proves
     nothing.
     """
-    measured = lo_frequency(instants)
+    measured = lo_frequency(instants, reads)
     deck = deck_frequency(wave, path)
     if abs(measured / deck - 1) > FLO_TOLERANCE:
         raise ReadoutError(f"{path}: reads give an LO of {measured / 1e6:.3f} MHz, "
@@ -108,9 +120,9 @@ def checked_lo_frequency(wave, instants, path):
     return measured
 
 
-def record(time, out, instants):
+def record(time, out, instants, reads=READS_PER_RECORD):
     """The last full record of output samples, one per read instant."""
-    return np.interp(instants[-READS_PER_RECORD:], time, out)
+    return np.interp(instants[-reads:], time, out)
 
 
 def bin_amplitude(samples, k):
@@ -140,23 +152,53 @@ def db(ratio):
 
 # Gain of one run
 
-def read_run(path):
+def read_run(path, reads=READS_PER_RECORD, settling=0):
     """One run's waveforms, its read instants, its LO frequency and its record of out."""
     wave = read_wrdata(path)
     time = wave["time"]
     level = 0.5 * np.max(column(wave, "ia0", path))
-    instants = read_instants(time, column(wave, "ia0", path), column(wave, "ib0", path), level)
-    flo = checked_lo_frequency(wave, instants, path)
-    return wave, instants, flo, record(time, column(wave, "out", path), instants)
+    try:
+        instants = read_instants(time, column(wave, "ia0", path), column(wave, "ib0", path), level,
+                                 reads, settling)
+    except ReadoutError as error:
+        raise ReadoutError(f"{path}: {error}")
+    flo = checked_lo_frequency(wave, instants, path, reads)
+    return wave, instants, flo, record(time, column(wave, "out", path), instants, reads)
 
 
-def source_amplitude(path, wave, instants, frequency):
+def source_amplitude(path, wave, instants, frequency, reads=READS_PER_RECORD):
     """Available voltage of the source tone at `frequency`, over the record."""
-    start, stop = instants[-READS_PER_RECORD - 1], instants[-1]
+    start, stop = instants[-reads - 1], instants[-1]
     return 0.5 * tone_amplitude(wave["time"], column(wave, "emf", path), frequency, start, stop)
 
 
-def run_gain(path, tone_offset, k=IF_BIN):
+def source_tones(path, wave, instants, frequencies, reads):
+    """Available voltages of the source tones at `frequencies`, fitted together over the record.
+
+    The source must hold those tones and nothing else, so a deck whose tones
+    have moved away from where the read-out looks fails here. Place them from
+    the deck's flo: the read spacing agrees with it only to 0.1%, which can
+    turn a tone by half a cycle over a 16-read record.
+    """
+    start, stop = instants[-reads - 1], instants[-1]
+    time = wave["time"]
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 16 * len(frequencies):
+        raise ReadoutError(f"{path}: too few points to fit the source tones")
+    t, emf = time[keep], column(wave, "emf", path)[keep]
+    basis = [np.ones_like(t)]
+    for frequency in frequencies:
+        basis += [np.sin(2 * np.pi * frequency * t), np.cos(2 * np.pi * frequency * t)]
+    basis = np.column_stack(basis)
+    solution, *_ = np.linalg.lstsq(basis, emf, rcond=None)
+    residual = emf - basis @ solution
+    if np.std(residual) > 0.01 * np.std(emf):
+        raise ReadoutError(f"{path}: the source holds more than the tones at "
+                           f"{', '.join(f'{f / 1e6:.4f}' for f in frequencies)} MHz")
+    return [0.5 * math.hypot(solution[1 + 2 * i], solution[2 + 2 * i]) for i in range(len(frequencies))]
+
+
+def run_gain(path, tone_offset, k=IF_BIN, reads=READS_PER_RECORD):
     """Gain (dB) from the available voltage of one tone to bin k of out.
 
     The emf node holds the open-circuit voltage of every tone; across the
@@ -164,8 +206,8 @@ def run_gain(path, tone_offset, k=IF_BIN):
     the LO/256 grid are orthogonal over the record, so a fit at one frequency
     ignores the others.
     """
-    wave, instants, flo, samples = read_run(path)
-    available = source_amplitude(path, wave, instants, flo * (1 + tone_offset))
+    wave, instants, flo, samples = read_run(path, reads)
+    available = source_amplitude(path, wave, instants, flo * (1 + tone_offset), reads)
     return db(bin_amplitude(samples, k) / available), flo
 
 
@@ -240,23 +282,65 @@ def alias(directory):
             "flo_mhz": flo / 1e6}
 
 
-def linearity(directory):
-    """IIP3 from two tones on bins 2 and 3, whose third-order product lands on bin 1.
+def dbm(available):
+    """Available power (dBm) of a tone of peak available voltage `available` into 50 ohm."""
+    return 10 * math.log10(available ** 2 / 100) + 30
 
-    The small run gives the gains of bins 1 and 2, so the product and the
-    fundamental are both referred to the input.
+
+def linearity_level(path, gains):
+    """Tone level and products of one two-tone run, referred to the input by the small-signal gains."""
+    wave, instants, _, samples = read_run(path, LINEARITY_READS, LINEARITY_SETTLING_LARGE)
+    flo = deck_frequency(wave, path)
+    tones = [flo * (1 + k / (32 * LINEARITY_READS)) for k in LINEARITY_TONES]
+    levels = [dbm(available) for available in source_tones(path, wave, instants, tones, LINEARITY_READS)]
+    if abs(levels[0] - levels[1]) > 0.1:
+        raise ReadoutError(f"{path}: the two tones differ by {levels[0] - levels[1]:.2f} dB")
+    referred = {k: db(bin_amplitude(samples, k)) - gains[k] for k in gains}
+    low, high = LINEARITY_TONES
+    lower, upper = 2 * low - high, 2 * high - low
+    return {
+        "pin_dbm": float(np.mean(levels)),
+        "lower_db": referred[lower],
+        "lower_dbc": (2 * referred[low] + referred[high]) / 3 - referred[lower],
+        "upper_dbc": (referred[low] + 2 * referred[high]) / 3 - referred[upper],
+        "im2_uv": bin_amplitude(samples, high - low) * 1e6,
+    }
+
+
+def linearity(directory):
+    """IIP3 from the product 2 fa - fb at the high level, and its slope between the two levels.
+
+    The small run's four tones give the gain of each bin, so that the products
+    and the fundamentals are referred to the input. We extrapolate from the
+    high level because its product stands about 18 dB further above what is
+    left of the start-up and of the slow bias drift, and because wherever the
+    slope exceeds 3 it gives the lower of the two intercepts.
     """
-    path_small = os.path.join(directory, "linearity_small.txt")
-    path_large = os.path.join(directory, "linearity_large.txt")
-    gain_im, _ = run_gain(path_small, 1 / 256, k=1)
-    gain_fund, _ = run_gain(path_small, 2 / 256, k=2)
-    wave, instants, flo, samples = read_run(path_large)
-    available = source_amplitude(path_large, wave, instants, flo * (1 + 2 / 256))
-    pin_dbm = 10 * math.log10(available ** 2 / 100) + 30
-    fund_in = db(bin_amplitude(samples, 2)) - gain_fund
-    im3_in = db(bin_amplitude(samples, 1)) - gain_im
-    return {"pin_dbm": pin_dbm, "im3_below_dbc": fund_in - im3_in,
-            "iip3_dbm": pin_dbm + (fund_in - im3_in) / 2}
+    path = os.path.join(directory, "linearity_small.txt")
+    wave, instants, _, samples = read_run(path, LINEARITY_READS, LINEARITY_SETTLING)
+    flo = deck_frequency(wave, path)
+    bins = sorted(LINEARITY_BINS)
+    tones = [flo * (1 + k / (32 * LINEARITY_READS)) for k in bins]
+    available = source_tones(path, wave, instants, tones, LINEARITY_READS)
+    gains = {k: db(bin_amplitude(samples, k) / volts) for k, volts in zip(bins, available)}
+
+    strong = linearity_level(os.path.join(directory, "linearity_high.txt"), gains)
+    weak = linearity_level(os.path.join(directory, "linearity_low.txt"), gains)
+    step = strong["pin_dbm"] - weak["pin_dbm"]
+    if step < 3:
+        raise ReadoutError(f"the high level is only {step:.2f} dB above the low one, too little for a slope")
+    return {
+        "iip3_dbm": strong["pin_dbm"] + strong["lower_dbc"] / 2,
+        "im3_slope": (strong["lower_db"] - weak["lower_db"]) / step,
+        "pin_high_dbm": strong["pin_dbm"],
+        "pin_low_dbm": weak["pin_dbm"],
+        "im3_high_dbc": strong["lower_dbc"],
+        "im3_low_dbc": weak["lower_dbc"],
+        "im3_upper_high_dbc": strong["upper_dbc"],
+        "im3_upper_low_dbc": weak["upper_dbc"],
+        "im2_high_uv": strong["im2_uv"],
+        "im2_low_uv": weak["im2_uv"],
+    }
 
 
 def bank(directory):

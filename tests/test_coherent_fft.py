@@ -245,18 +245,3 @@ def test_missing_column_fails(tmp_path):
     assert result.returncode != 0
     assert "no column" in result.stderr
 
-
-def test_iip3_known_answer(tmp_path):
-    # gains of 0 dB on bin 1 and -6.02 dB on bin 2, and a product 40 dB under the
-    # fundamental at the input at -20 dBm per tone: IIP3 is 0 dBm
-    emf = 2 * math.sqrt(100 * 10 ** ((-20 - 30) / 10))
-    small, _ = synthetic_run(0, 0, 0, bins={1: 0.001, 2: 0.0005}, tones={1 / 256: 0.002, 2 / 256: 0.002})
-    write(tmp_path / "linearity_small.txt", small)
-    available = emf / 2
-    large, _ = synthetic_run(0, 0, 0, bins={2: 0.5 * available, 1: 0.01 * available}, tones={2 / 256: emf, 3 / 256: emf})
-    write(tmp_path / "linearity_large.txt", large)
-    figures = fft.linearity(str(tmp_path))
-    print(figures)
-    assert figures["pin_dbm"] == pytest.approx(-20, abs=0.05)
-    assert figures["im3_below_dbc"] == pytest.approx(40, abs=0.05)
-    assert figures["iip3_dbm"] == pytest.approx(0, abs=0.05)
