@@ -179,7 +179,7 @@ def transistor_body(root, flo, tones=((1, WANTED_DBM),), phase=0.0, cycles=run_m
     if phase:
         changes.append(f".param pha={phase!r}")
     if cycles != run_model.CYCLES:
-        changes.append(f".param tstop={{trel+{cycles}*period}}")
+        changes.append(f".param settling_cycles={cycles - 256}")
     return f""".param flo={flo!r}
 .param pa={dbm_a} fa={{flo*(1+{bin_a}/256)}}
 .param pb={dbm_b} fb={{flo*(1+{bin_b}/256)}}

@@ -213,12 +213,12 @@ def test_garbled_vcm_point_fails():
 def test_record_run_adds_its_phase_and_length_after_the_sources():
     plain = model_bench.transistor_body(os.path.dirname(HERE), FLO)
     longer = model_bench.transistor_body(os.path.dirname(HERE), FLO, phase=90.0, cycles=816)
-    assert plain.count(".param pha=") == 1 and plain.count(".param tstop=") == 1
+    assert plain.count(".param pha=") == 1 and plain.count(".param settling_cycles=") == 1
     added = [line for line in longer.splitlines() if line not in plain.splitlines()]
-    assert added == [".param pha=90.0", ".param tstop={trel+816*period}"]
+    assert added == [".param pha=90.0", ".param settling_cycles=560"]
     # ngspice keeps the last .param, so the additions must follow the sources' defaults
     assert longer.index(".param pha=90.0") > longer.index(".param pha=0")
-    assert longer.index(".param tstop={trel+816") > longer.index(".param tstop={trel+560")
+    assert longer.index(".param settling_cycles=560") > longer.index(".param settling_cycles=304")
 
 
 @pytest.mark.parametrize("cycles", [300, 600])
