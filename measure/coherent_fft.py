@@ -312,9 +312,10 @@ def linearity(directory):
 
     The small run's four tones give the gain of each bin, so that the products
     and the fundamentals are referred to the input. We extrapolate from the
-    high level because its product stands about 18 dB further above what is
-    left of the start-up and of the slow bias drift, and because wherever the
-    slope exceeds 3 it gives the lower of the two intercepts.
+    high level, because the slow settling of the transconductor's bias moves
+    its product far less (0.3% against 12% over the later records of a long
+    run at tt), and because wherever the slope exceeds 3 it gives the lower
+    intercept of the two.
     """
     path = os.path.join(directory, "linearity_small.txt")
     wave, instants, _, samples = read_run(path, LINEARITY_READS, LINEARITY_SETTLING)
