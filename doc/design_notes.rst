@@ -287,6 +287,20 @@ Design failures
     no fixture carried them, while the fixtures did carry Cc's. Behind the 25 ohm of the matched
     source they cost nothing measurable, but they load a stage that drives ``rf_in`` as a voltage.
     Both fixtures and ``input_ac`` now put 36 fF on ``rf_in``.
+33. **Start-up left in the two-tone record.** With the tones at 3 and 5 x LO/512 and the usual 8
+    reads of settling, ``linearity`` at tt read a slope of 1.77 and +1.60 dBm. The filter's start-up
+    falls only by about 0.55 a read, and after 8 reads its residue in bin 1 was as large as the
+    product. The two-tone runs now wait 16 reads (560 LO cycles) before their record.
+34. **Solver tolerance on the product.** With ngspice's default reltol of 1e-3, ff_hot read a slope
+    of 4.06, with the product at -26 dBm 4.1 dB low and the second-order product 9 dB high against a
+    run with a 5 ps step. reltol = 1e-4 comes within 0.3 dB of that run (3e-4 did not), and 1e-4
+    with a 10 ps step and 3e-5 agree within 0.2 dB. It doubles the run time. At ff_hot the same
+    change moved the small-signal gain by 0.17 dB, so the gain benches, which keep 1e-3, may carry
+    errors of that order.
+35. **Slow bias settling under the product.** After 16 reads the transconductor's gates and drain
+    still drift by tens of uV for over a microsecond, and the product at -26 dBm moves by up to 12%
+    peak to peak between later records, about 0.1 of the slope. The intercept is therefore taken at
+    -20 dBm, whose product moved 0.3% over the same records.
 
 Bank layout
 -----------

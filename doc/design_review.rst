@@ -241,8 +241,15 @@ outer corners, synthetic records read at the wrong rate and the bank's extractio
        (LO/256) on bin 1 with the third-order product. A probe read 336 uV of it against 680 uV of
        IM3, so the stretch figure was uncertain by -1.7 to +2.9 dB, and it came from one level with no
        check of the slope.
-     - IIP3_PLACEHOLDER
-     - IIP3_COVER_PLACEHOLDER
+     - The tones sit 3 and 5 x LO/512 above the LO in a record of 16 reads, so the third-order
+       products fall on bins 1 and 7 and every second-order product on a bin of its own (2, 6 and 8).
+       A small run gives the gain of each of those bins, and the tones run at -20 and -26 dBm. The
+       intercept is extrapolated from -20 dBm, and the product's rise between the levels is printed.
+       The two-tone runs wait 560 LO cycles before their record and run at reltol = 1e-4, without
+       which the product at -26 dBm read 4 dB low at ff_hot.
+     - ``linearity`` at every corner: stretch row ``iip3`` and the row ``im3_slope`` (2.7 to 3.3);
+       read-out tests in which the old placement reads IM3 plus IM2 and the new one the IM3 alone,
+       with known slopes and missing, garbled and too short records.
    * - 19
      - minor
      - The noise figure estimate referred the sampled kT/C to the gain of the formula (13.2 dB)
@@ -260,8 +267,16 @@ outer corners, synthetic records read at the wrong rate and the bank's extractio
        dug notches that the transistors do not have (bin 41: model -63 dB, transistors and the ideal
        chain -36 dB), and bins at multiples of fs/32 were read before they settled. The datasheet
        plotted them with no caveat.
-     - MODEL_PLACEHOLDER
-     - MODEL_COVER_PLACEHOLDER
+     - The model carries the reference as its follower's R and L across the decoupling, fitted to its
+       impedance at eight points from the IF to the LO (within 4% at every corner). Every bin is read
+       once a run one record longer moves it by no more than 0.1 dB. The filter record adds
+       transistor points at bins 8 (in phase and in quadrature, each from a pair of opposite runs), 23
+       and 41, and marks the 45 model points more than 45 dB down that no transistor point checks. Bin
+       41 now reads -57.3 dB in the model and -54.5 dB on transistors, which lies at the transient's
+       own floor of about -51 dB. The review's -36 dB did not recur on this circuit.
+     - The filter record (``make records-filter``, commit c976184); the row ``model_agreement`` at
+       every corner; tests of the fit, of the model's common-mode step against the network by hand,
+       of the settled reads and of the marks.
    * - 21
      - minor
      - The datasheet gave no ``clk8`` lead window, no input impedance of ``rf_in``, no load of
