@@ -114,6 +114,17 @@ the sampled kT/C noise of Cr and Cb, which it refers to the input through the ga
 bench measures in a transient of the analog core, with Cr and Cb of the drawn bank from its block
 run.
 
+The IIP3 comes from ``linearity`` on the analog core at 770 MHz. Two equal tones sit 3 and 5 x
+LO/512 above the LO (4.51 and 7.52 MHz), so that in a record of 16 reads the third-order products
+2 fa - fb and 2 fb - fa fall on bins 1 and 7 (1.50 and 10.53 MHz), and every second-order product
+(fb - fa, and fa + fb, 2 fa and 2 fb against the second LO harmonic) on a bin of its own. A run with
+-50 dBm tones on those four bins gives the gain of each, which refers the products and the tones to
+the input. The tones then run at -20 and -26 dBm each, and the intercept is extrapolated from
+-20 dBm, where the product stands furthest above the slow drift of the transconductor's bias. The
+row ``im3_slope`` holds the rise of the product between the two levels to 3 +/- 0.3 dB per dB, which
+shows that the intercept is a third-order one. The two-tone runs wait 560 LO cycles before their
+record, and all three run at reltol = 1e-4.
+
 .. figure:: gain_corners.png
 
    Small-signal conversion gain at 770 MHz over the corners (bars, ``tones``) and the model's gain
@@ -216,15 +227,15 @@ Parameter   Meaning                                             tt, 770 MHz
 ``c_h``     everything on ``hist`` but the Cr                    15.22 pF
 ``c_r``     one Cr with its node                                 2.213 pF
 ``c_b``     everything on ``out``, IF stage included              8.84 pF
-``r_vcm``   common-mode follower, series resistance              R_VCM
-``l_vcm``   common-mode follower, series inductance              L_VCM
-``c_vcm``   common-mode decoupling with its route                C_VCM
+``r_vcm``   common-mode follower, series resistance              31.1 ohm
+``l_vcm``   common-mode follower, series inductance              19.5 nH
+``c_vcm``   common-mode decoupling with its route                33.5 pF
 ==========  ==================================================  ==================
 
 The bench ``model`` takes every parameter from short AC runs of the blocks at the corner
 (``benches/model_blocks.sp``), on the drawn bank extracted, and compares the model's small-signal gain
-with one transistor run of the analog core. The two agree within 0.04 dB at every corner. With ideal
+with one transistor run of the analog core. The two agree within 0.05 dB at every corner. With ideal
 parameters the model gives the design values of the filter (31.3 dB of alias rejection, 34.7 dB on
 the blocker's bin, and the wanted tone 8.6 dB under DC), and its tests in ``tests/test_mixer_model.py``
-hold it to them. Its alias rejection reads 30.5 to 31.4 dB over the corners in the same run, and the
+hold it to them. Its alias rejection reads 30.3 to 31.2 dB over the corners in the same run, and the
 design notes compare it with the transistors and with the commutating switches of the bank.

@@ -438,7 +438,7 @@ while ``lo`` was high lands on ``hist``, less the part that ro takes back, and t
 its share. ro sees only half the step at the tap, (v_hist - v_vcm) / 2, because Cc holds the tap's
 mean, which is where the T / (4 ro) of the leakage budget comes from. Every dump settles the common
 mode of four Cr against Cb with Ron Cr Cb / (4 Cr + Cb), and their spread with Ron Cr. The model has
-the nine parameters of the datasheet and no others, and it reads the source in 64 steps a cycle,
+the ten parameters of the datasheet and no others, and it reads the source in 64 steps a cycle,
 each held at its midpoint.
 
 The bench ``model`` takes the parameters from one AC deck of the blocks at the corner
@@ -447,25 +447,23 @@ a node held at ``vcm``, and ro and the transconductor's share of C_tap come from
 admittance at the LO. Ch and Cr are the steps in the admittance at ``tap`` of the drawn bank as S_lo
 and then one S_int close, at 1 MHz. Cb is the admittance of ``out`` with every dump open, and Ron is
 four times the real part of the series branch that four dump (or four reset) switches add at
-200 MHz. The reference's impedance at LO/256 and its capacitance at the LO give ``r_vcm`` and
-``c_vcm``. The bench ``model_blocks`` runs the same deck alone and holds the filter ratios a and b
+200 MHz. ``r_vcm``, ``l_vcm`` and ``c_vcm`` are fitted to the reference's impedance at eight points
+from LO/256 to the LO, and a fit that misses any point by more than 10% stops the bench. The bench ``model_blocks`` runs the same deck alone and holds the filter ratios a and b
 with the rows ``filter_a`` and ``filter_b``, so that the planted fault of a Ch unit left out is
 caught in seconds rather than by a transient.
 
-The CI run of commit 82d17a6 gave these figures from ``model`` (drawn bank extracted, other blocks
+The CI run of commit e3ff6c7 gave these figures from ``model`` (drawn bank extracted, other blocks
 schematic):
 
 =================  ========  ========  ========
 Figure             tt        ss_cold   ff_hot
 =================  ========  ========  ========
-gain_error_db      -0.05     +0.07     +0.02
-gain_model_db      11.15     9.28      12.34
-rejection_model    31.02     31.46     30.62
-h                  0.9926    0.9935    0.9911
-gm (mS)            7.53      6.67      7.91
-ro (kohm)          26.4      38.6      14.4
-c_tap (fF)         115.8     118.3     114.7
+gain_error_db      -0.04     +0.03     -0.05
+rejection_model    30.66     31.25     30.31
 =================  ========  ========  ========
+
+The model's common mode became a fitted R and L across C in this run (note 29), which reads the
+rejection 0.15 to 0.28 dB lower than the resistor of the first model did on the same parameters.
 
 One corner takes about 100 s of one core when run alone, almost all of it the transistor run.
 
@@ -554,6 +552,15 @@ at 470 MHz, one ``alias`` sample 2.7 minutes at 770 MHz and 4.5 minutes at 470 M
 ``linearity`` run 2.7 to 5.7 minutes (``signoff sim`` of each, one core a run). The CI run of commit
 3e6c8f2 took 23.5 minutes on 8 cores and 125 CPU-minutes, against 17.6 minutes and 90 CPU-minutes
 with the schematic bank, so on 2 cores it needs about an hour.
+
+The CI run of commit e3ff6c7 took 30.0 minutes on 8 cores and 157.5 CPU-minutes as sampled (159.5
+by the shell's own count), over the budget of about 150. ``linearity`` took 43.8 of them, against about
+9 before: each corner runs 816 LO cycles for the gains and 1096 for each of the two levels, all at
+reltol = 1e-4 (notes 33 to 34), and the three runs of a corner follow one another, so the bench also
+sets the wall time. ``tones`` took 42.5, ``alias`` 40.4, ``capture`` 8.6, and ``noise`` 4.3 for its
+transient of the analog core. A record of 10 reads would also keep the lower third-order product clear
+of every second-order product (tones 3 and 5 x LO/320), at the cost of the upper product, which would
+share a bin with a tone, and would save about 19% of the bench.
 
 The core benches agree with the whole circuit. At tt with the five mismatch samples, ``alias`` on the
 whole circuit gave 30.37 to 30.65 dB at 770 MHz and 29.95 to 30.13 dB at 470 MHz, and on the core 30.09

@@ -258,7 +258,8 @@ outer corners, synthetic records read at the wrong rate and the bank's extractio
      - The bench ``noise`` runs the block deck for Cr and Cb of the drawn bank, .noise of the
        transconductor into the bank, and one small-signal transient of the analog core for the gain,
        and refers the kT/C share to that gain. It is still an estimate from .noise and the sampled
-       kT/C, and says so. At tt, ss_cold and ff_hot it gives NOISE_PLACEHOLDER dB.
+       kT/C, and says so. At tt, ss_cold and ff_hot it gives 13.91, 13.60 and 14.30 dB
+       in the CI run of commit e3ff6c7.
      - ``noise`` at every corner (stretch row ``noise_figure``); tests of the estimate with a known
        answer and a 2 dB change of gain.
    * - 20

@@ -46,12 +46,15 @@ about 302 by 269 um.
 
 ## Results
 
-The datasheet (doc/datasheet.rst) gives every row at every corner, with its view, and the plots of
-the filter response, the blocker sweep and the gain over the corners. Its figures come from one CI
-run on 2026-12-23 of commit b6d1cdf (`.ci/run` on a clean clone with an empty HOME, which calls
-`signoff run` on signoff/bank.toml and signoff/mixer.toml). Both configurations ended in SIGNOFF
-PASS, and the pending list was empty. The run took 20.1 minutes on 8 cores and 123 CPU-minutes in
-all, of which `tones` took 44, `alias` 42 and `capture` 10.
+The datasheet (doc/datasheet.rst) gives every row at every corner, with its view, the figures that an
+integrator needs (clock lead window, input loads, DC level of `out`, views), and the plots of the
+filter response, the blocker sweep and the gain over the corners. Its figures come from one CI run on
+2026-12-23 of commit e3ff6c7 (`.ci/run` on a clean clone with an empty HOME, which calls `signoff run`
+on signoff/bank.toml and signoff/mixer.toml). Both configurations ended in SIGNOFF PASS, and the
+pending list was empty. The later commits change only the docs and one comment of the read-out. The
+run took 30.0 minutes on 8 cores and 157.5 CPU-minutes in all, over the budget of about 150: `linearity`
+took 44 of them, `tones` 43, `alias` 40 and `capture` 9. The design notes (Run time) say where a
+cheaper linearity record would come from.
 
 The bank is simulated from its drawn layout, extracted (capacitance only), in every bench of the
 mixer that uses it and in its own bench. The transconductor, the LO driver, the vcm reference and
@@ -62,18 +65,26 @@ ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passive
 |---|---|---|---|---|
 | Conversion gain, -45 dBm, 770 MHz | at least 6 dB | 11.20 | 9.24 | 12.36 |
 | Conversion gain, -45 dBm, 470 MHz | at least 6 dB | 15.45 | | |
-| Worst gain drop (-22 dBm, or -30 dBm blocker), 770 and 470 MHz | within 1 dB | 0.059 | 0.064 | 0.040 |
+| Worst gain drop (-22 dBm, or -30 dBm blocker), 770 and 470 MHz | within 1 dB | 0.059 | 0.064 | 0.043 |
 | Alias rejection, 5 mismatch samples, 770 / 470 MHz | at least 25 dB | 31.01 / 30.57 | | |
-| Alias rejection, nominal, 770 MHz | at least 25 dB | | 31.69 | 30.93 |
-| Supply power, 770 MHz | at most 15 mW | 2.79 | | |
+| Alias rejection, nominal, 770 MHz | at least 25 dB | | 31.69 | 30.79 |
+| Supply power, 770 MHz | at most 15 mW | 2.79 | 1.81 | 4.06 |
+| Offset of `out` from `vcm`, 770 MHz | within 50 mV | -3.1 | -3.4 | -8.1 |
+| S11 of `rf_in` with the 50 ohm termination, 470 to 770 MHz | at most -10 dB | -31.6 | -32.3 | -31.3 |
 | Integrate-line capture, worst setup / hold margin, leads 0.15 and 0.25 ns, 470 to 770 MHz | at least 0.15 ns | 0.70 / 0.39 | 0.59 / 0.42 | 0.73 / 0.37 |
-| S_int edge after S_lo opens / before it closes | at least 50 ps / 0.15 ns | 236 / 0.35 | 356 / 0.21 | 177 / 0.41 |
+| S_int edge after S_lo opens / before it closes | at least 50 ps / 0.15 ns | 236 / 0.35 | 356 / 0.21 | 176 / 0.41 |
 | Reset residual of vcm, four Cr from vcm +/- 0.25 V | at most 3 mV | 0.40 | 0.23 | 0.34 |
 | Spread of the eight Cr totals, extracted bank | at most 0.3% | 0.078 | 0.070 | 0.083 |
-| Model less transistors, gain | within 1 dB | -0.04 | +0.03 | -0.04 |
+| Model less transistors, gain | within 1 dB | -0.04 | +0.03 | -0.05 |
 | Sequencer flow, setup / hold slack (slow and fast Liberty), route violations | at least 0 ns, 0 | 0.107 / 0.072 ns, 0 | | |
-| IIP3, stretch | at least -10 dBm | -2.76 | -4.60 | -2.58 |
-| Noise figure estimate, stretch | at most 16.5 dB | 13.43 | 12.91 | 13.92 |
+| Rise of the third-order product per dB of input, -26 to -20 dBm | 2.7 to 3.3 | 3.08 | 3.05 | 3.25 |
+| IIP3, stretch | at least -10 dBm | +3.12 | +0.15 | +1.05 |
+| Noise figure estimate, stretch | at most 16.5 dB | 13.91 | 13.60 | 14.30 |
+
+The IIP3 comes from two tones placed so that no second-order product shares a bin with the
+third-order one, at two levels, and the noise figure estimate refers the sampled kT/C to the gain that
+its own bench measures. Both read differently from the first release for those reasons (the design
+review, findings 18 and 19).
 
 The bank's configuration also holds the drawn bank to zero DRC errors in the kit's KLayout deck and
 in Magic, and to an LVS match, and its planted fault (a spare unit wired to `hist`) is caught by LVS.
@@ -86,8 +97,8 @@ filter ratio a of `model_blocks`, dump and reset registered on the rising edge o
 outputs from sources, which follow the clock-to-output and edges of the sequencer's cells at the
 corner being run. `tones` runs the whole circuit, with the sequencer as standard cells, for its gain,
 power and LO edges, and `capture` runs the sequencer's cells into the LO driver. The design notes give
-the reasons and compare the two. The crossing corners, run once outside CI, are in their own document (Crossing
-corners), and every row is met there too.
+the reasons and compare the two. The crossing corners, run once outside CI on the first release, are in their own document (Crossing
+corners, in crossings/), and every row was met there too.
 
 ## Use
 
