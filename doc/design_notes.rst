@@ -558,7 +558,8 @@ by the shell's own count), over the budget of about 150. ``linearity`` took 43.8
 9 before: each corner runs 816 LO cycles for the gains and 1096 for each of the two levels, all at
 reltol = 1e-4 (notes 33 to 34), and the three runs of a corner follow one another, so the bench also
 sets the wall time. ``tones`` took 42.5, ``alias`` 40.4, ``capture`` 8.6, and ``noise`` 4.3 for its
-transient of the analog core. A record of 10 reads would also keep the lower third-order product clear
+transient of the analog core. That transient is the same small-signal run that ``model`` and ``tones``
+each make at every corner, because signoff gives every bench runs of its own. A record of 10 reads would also keep the lower third-order product clear
 of every second-order product (tones 3 and 5 x LO/320), at the cost of the upper product, which would
 share a bin with a tone, and would save about 19% of the bench.
 
