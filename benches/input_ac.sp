@@ -11,7 +11,7 @@ Vmeas in rf_in 0
 Xdut rf_in tap vdd 0 mixer_gm
 
 * Bottom plates, met3 to substrate at 12.4 aF/um2 plus 41 aF/um of edge. Cin and Cinp (32 um
-* squares) have theirs on rf_in, which no wire-load file carries, so we add 18 fF for each here.
+* squares) have theirs on rf_in, 18 fF each, which the fixtures carry as well.
 Cbottom_in rf_in 0 36f
 Cbottom xdut.drain 0 9.7f
 

@@ -212,8 +212,8 @@ The charge parked during LO-low is fed evenly into it over each half cycle, and 
 ``c_vcm`` and the current in ``l_vcm`` are stepped exactly between events. The bench fits the three
 values to the reference's impedance at k x LO/256 for k = 1 to 256 (3 to 770 MHz), and fails if any
 point is missed by more than 10% of its magnitude. A resistor of the impedance's magnitude at IF, as
-the first release had it, puts the FIR's nulls too deep (bin 41 at -73 dB against -54 dB on
-transistors).
+the first release had it, puts the FIR's nulls too deep: on the parameters of the filter record
+(commit c976184, tt), bin 41 reads -73 dB in that model against -54 dB on transistors.
 
 The table gives the parameters that ``model`` took at tt in the run named above the results table.
 

@@ -269,9 +269,10 @@ Design failures
     taken for an edge. The search now starts half a cycle early.
 29. **Resistor common mode in the model.** The first model took the reference as the magnitude of its
     impedance at IF across its capacitance at the LO. That got the phase wrong above about 30 MHz
-    (22.4 - j13.1 ohm at 100 MHz against 32.1 - j12.6 ohm on the transistors), and the common-mode
-    path sets the response in the FIR's nulls, so bin 41 read -72.8 dB against -54.5 dB on
-    transistors. The model now carries the reference as its follower's R and L across the
+    (22.4 - j13.1 ohm at 100 MHz against 32.1 - j12.6 ohm in an AC sweep of ``mixer_vcm`` at tt,
+    schematic, on commit 6cc4936), and the common-mode path sets the response in the FIR's nulls,
+    so bin 41 read -72.8 dB in the model against -54.5 dB on transistors (the filter record of
+    commit c976184, bank extracted). The model now carries the reference as its follower's R and L across the
     decoupling, fitted to eight points from the IF to the LO within 4% at every corner.
 30. **Tone-free run as the reference of bin 8.** A tone on bin 8 lands on bin 0 of the record, where
     ``out``'s own level sits. Subtracting a run without the tone did not remove that level, because
@@ -280,7 +281,7 @@ Design failures
     difference of a run and the run at the opposite phase, whose levels agree within 0.4 uV.
 31. **Clock input loads from energy.** The energy that the ``lo_in`` and ``clk8`` sources delivered
     per cycle, divided by vdd squared, read 1.6 and 2.8 fF at ss_cold, against 10.3 and 14.3 fF from
-    the charge of each rising edge. With 50 ps edges on well under a picosecond of RC the pin follows
+    the charge of each rising edge (``signoff sim`` of ``tones``, schematic, bank extracted). With 50 ps edges on well under a picosecond of RC the pin follows
     the source, so the charge returns on the falling edge at about the voltage it went in at and only
     the losses are left. The read-out counts the charge of each rising half-cycle.
 32. **Bottom plates on rf_in.** The bottom plates of Cin and Cinp (18 fF each) sit on ``rf_in``, but
@@ -288,7 +289,8 @@ Design failures
     source they cost nothing measurable, but they load a stage that drives ``rf_in`` as a voltage.
     Both fixtures and ``input_ac`` now put 36 fF on ``rf_in``.
 33. **Start-up left in the two-tone record.** With the tones at 3 and 5 x LO/512 and the usual 8
-    reads of settling, ``linearity`` at tt read a slope of 1.77 and +1.60 dBm. The filter's start-up
+    reads of settling, ``linearity`` at tt read a slope of 1.77 and +1.60 dBm (``signoff sim`` and
+    hand-edited copies of its deck, schematic, bank extracted, as for notes 34 and 35). The filter's start-up
     falls only by about 0.55 a read, and after 8 reads its residue in bin 1 was as large as the
     product. The two-tone runs now wait 16 reads (560 LO cycles) before their record.
 34. **Solver tolerance on the product.** With ngspice's default reltol of 1e-3, ff_hot read a slope

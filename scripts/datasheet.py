@@ -5,11 +5,14 @@ import argparse
 import csv
 import math
 import os
-import re
 import sys
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "measure"))
+
+from spice_deck import FIGURE  # noqa: E402
+
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 # What each bench simulates
@@ -35,7 +38,6 @@ VIEWS = {
     "input_ac": "schematic transconductor into the bank's load",
 }
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 BANDS = (470, 620, 770)
 
 
