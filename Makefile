@@ -23,11 +23,13 @@ build/mixer_sequencer.v: rtl/mixer_sequencer.sv scripts/synth_sequencer.ys build
 build/mixer_sequencer.spice: build/mixer_sequencer.v scripts/netlist_to_spice.py
 	$(PYTHON) scripts/netlist_to_spice.py build/mixer_sequencer.v --ports "$(SEQUENCER_PORTS)" -o $@
 
-# Bank layout
-layout: build/gds/mixer_bank.gds
+# Block layouts, one script each
+LAYOUTS = $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/mixer_*.py))
 
-build/gds/mixer_bank.gds: layout/mixer_bank.py
-	$(PYTHON_EXE) layout/mixer_bank.py $@
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py layout/sky130.py
+	$(PYTHON_EXE) layout/$*.py $@
 
 layout-picture: build/gds/mixer_bank.gds
 	$(PYTHON_EXE) layout/render_png.py build/gds/mixer_bank.gds doc/mixer_bank_layout.png

@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
 # Draws the rotating capacitor bank mixer_bank into build/gds/mixer_bank.gds
-import os
 import sys
 
-import klayout.db as db
+from sky130 import Sheet
 
 # Unit capacitors of the lower left quadrant, outer row first, outer column first.
 # The core array is this quadrant mirrored about both axes, so every net has its centroid at the
@@ -16,15 +15,6 @@ QUADRANT = [
 ]
 NETS = {"H": "hist", "O": "out", "D": "vss"}
 NETS.update({f"{bank}{k}": f"cr{bank.lower()}{k}" for bank in "AB" for k in range(4)})
-
-# Layers
-LAYERS = {
-    "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20),
-    "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
-    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
-    "psdm": (94, 20), "npc": (95, 20),
-}
-TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
 # Array pitch, with 10.4 um channels for the top-plate tracks and 2.4 um between rows
 UNIT = 15.66
@@ -64,54 +54,9 @@ for cr in CRS:
     STACK += [("vss", SHIELD), (cr, 0.5)]
 STACK += [("vss", 0.8), ("hist", 0.8), ("feed", 1.6)]
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("mixer_bank")
-index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
-text_index = {name: layout.layer(*spec) for name, spec in TEXT.items()}
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def box(layer, x1, y1, x2, y2):
-    top.shapes(index[layer]).insert(db.DBox(snap(min(x1, x2)), snap(min(y1, y2)),
-                                            snap(max(x1, x2)), snap(max(y1, y2))))
-
-
-def square(layer, x, y, size):
-    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def label(layer, text, x, y):
-    top.shapes(text_index[layer]).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
-
-
-# Vias, each with its pads on both metals
-def via1(x, y):
-    square("via1", x, y, 0.15)
-    square("met1", x, y, 0.35)
-    square("met2", x, y, 0.35)
-
-
-def via2(x, y):
-    square("via2", x, y, 0.2)
-    square("met2", x, y, 0.4)
-    square("met3", x, y, 0.4)
-
-
-def via3(x, y, cuts=2):
-    for dy in ((-0.2, 0.2) if cuts == 2 else (0.0,)):
-        square("via3", x, y + dy, 0.2)
-
-
-def stack_li_to_met3(x, y):
-    square("mcon", x, y, 0.17)
-    square("met1", x, y, 0.35)
-    via1(x, y)
-    via2(x, y)
-
+sheet = Sheet("mixer_bank")
+box, square, label = sheet.box, sheet.square, sheet.label
+via1, via2, via3, stack_li_to_met3 = sheet.via1, sheet.via2, sheet.via3, sheet.stack_li_to_met3
 
 # Placement of the units
 def core_net(row, column):
@@ -367,6 +312,4 @@ box("met2", right_edge - 4.4, signal_y["out"] - 0.15, right_edge + 2.0, signal_y
 label("met2", "out", right_edge + 1.5, signal_y["out"])
 label("met3", "vss", UNIT / 2, UNIT + 0.2)
 
-output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/mixer_bank.gds"
-os.makedirs(os.path.dirname(output), exist_ok=True)
-layout.write(output)
+sheet.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/mixer_bank.gds")
