@@ -31,6 +31,8 @@ alterparam record_reads=16
 reset
 
 * Small tones on bins 1, 3, 5 and 7, for the gains of all four
+* Only the large runs read a product 50 dB under the tones, so this one runs at the default reltol.
+option reltol=1e-3
 save v(out) v(emf) v(tone_cd) v(ia0) v(ib0)
 tran 20p $&tstop 0 20p
 let emf = v(emf) + v(tone_cd)
@@ -49,6 +51,7 @@ alterparam pb=-20
 alterparam pc=-300
 alterparam pd=-300
 reset
+option reltol=1e-4
 save v(out) v(emf) v(tone_cd) v(ia0) v(ib0)
 tran 20p $&tstop 0 20p
 let emf = v(emf) + v(tone_cd)

@@ -303,6 +303,12 @@ Design failures
     still drift by tens of uV for over a microsecond, and the product at -26 dBm moves by up to 12%
     peak to peak between later records, about 0.1 of the slope. The intercept is therefore taken at
     -20 dBm, whose product moved 0.3% over the same records.
+36. **Default tolerance for the gains of the two-tone bench.** The small run of ``linearity`` reads
+    only the gains of bins 1, 3, 5 and 7 at -50 dBm, with no product 50 dB under a tone, so it now runs
+    at the default reltol of 1e-3 while the two large runs keep 1e-4. Its transient at tt went from
+    239 to 126 s. On the schematic (``signoff sim signoff/mixer.toml linearity``) the IIP3 moved from
+    +3.12 to +3.16 dBm at tt and from +1.05 to +1.11 dBm at ff_hot, and the slope stayed at 3.08 and
+    3.25, since it uses no gain.
 
 Bank layout
 -----------
@@ -561,9 +567,10 @@ by the shell's own count), over the budget of about 150. ``linearity`` took 43.8
 reltol = 1e-4 (notes 33 to 34), and the three runs of a corner follow one another, so the bench also
 sets the wall time. ``tones`` took 42.5, ``alias`` 40.4, ``capture`` 8.6, and ``noise`` 4.3 for its
 transient of the analog core. That transient is the same small-signal run that ``model`` and ``tones``
-each make at every corner, because signoff gives every bench runs of its own. A record of 10 reads would also keep the lower third-order product clear
-of every second-order product (tones 3 and 5 x LO/320), at the cost of the upper product, which would
-share a bin with a tone, and would save about 19% of the bench.
+each make at every corner, because signoff gives every bench runs of its own. A record of 10 reads
+(tones 3 and 5 x LO/320) was weighed as a saving of about 19% of the bench and dropped without a run:
+its second tone would sit on the record's Nyquist bin, where a real record reads only the cosine part
+of a tone, and the upper product 2 fb - fa would fold onto the first tone.
 
 The core benches agree with the whole circuit. At tt with the five mismatch samples, ``alias`` on the
 whole circuit gave 30.37 to 30.65 dB at 770 MHz and 29.95 to 30.13 dB at 470 MHz, and on the core 30.09
