@@ -3,19 +3,33 @@
 
 * Divider, about 0.35 V at 1.8 V
 * 60 uA through the top leg keeps vref stiff against the 15 uA the replica adds
-XRTOP vdd vref vss sky130_fd_pr__res_high_po w=1 l=70
-XRBOT vref vss vss sky130_fd_pr__res_high_po w=1 l=13
+* Ten units over two, drawn in one row, so the ratio is exactly 1/6 whatever the sheet and head
+* resistance. The unit keeps the old Thevenin resistance, and 1/6 is 0.4% above the old ratio.
+XRTOP0 vdd top1 vss sky130_fd_pr__res_high_po w=1.41 l=8.79
+XRTOP1 top1 top2 vss sky130_fd_pr__res_high_po w=1.41 l=8.79
+XRTOP2 top2 top3 vss sky130_fd_pr__res_high_po w=1.41 l=8.79
+XRTOP3 top3 top4 vss sky130_fd_pr__res_high_po w=1.41 l=8.79
+XRTOP4 top4 top5 vss sky130_fd_pr__res_high_po w=1.41 l=8.79
+XRTOP5 top5 top6 vss sky130_fd_pr__res_high_po w=1.41 l=8.79
+XRTOP6 top6 top7 vss sky130_fd_pr__res_high_po w=1.41 l=8.79
+XRTOP7 top7 top8 vss sky130_fd_pr__res_high_po w=1.41 l=8.79
+XRTOP8 top8 top9 vss sky130_fd_pr__res_high_po w=1.41 l=8.79
+XRTOP9 top9 vref vss sky130_fd_pr__res_high_po w=1.41 l=8.79
+XRBOT0 vref bot1 vss sky130_fd_pr__res_high_po w=1.41 l=8.79
+XRBOT1 bot1 vss vss sky130_fd_pr__res_high_po w=1.41 l=8.79
 XCREF vref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * Replica level shift
 * Same current density and source voltage as MF, so its Vgs cancels and vcm follows vref
-XRREP vdd gate vss sky130_fd_pr__res_high_po w=1 l=160
+* The kit draws this resistor only 0.35, 0.69, 1.41, 2.85 or 5.73 um wide, so RREP and RX take
+* 0.69 and 1.41 at the resistance that they had 1 um wide
+XRREP vdd gate vss sky130_fd_pr__res_high_po w=0.69 l=110.04
 XMREP gate gate vref vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCGATE gate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * Flipped voltage follower
 * RX sets the loop gain near gm x RX = 16; a pmos source here would raise it and cost the phase margin
-XRX vdd shunt vss sky130_fd_pr__res_high_po w=1 l=24
+XRX vdd shunt vss sky130_fd_pr__res_high_po w=1.41 l=34.29
 * 10x the replica, about 130 uA, all that vcm can source without XMUP
 XMF shunt gate vcm vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
 * Sinks the parked and reset currents, Vds of only vcm so kept short and wide
