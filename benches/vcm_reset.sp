@@ -47,6 +47,9 @@ XC3_3 cr3 vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 * from vcm as it stands when the precharge opens, at every corner.
 .subckt reset_case vcm open vdd vss params: shift=0
 Xvcm vcm vdd vss mixer_vcm
+* The routes of vcm and of rst_a load the reference and the reset line as in the mixer. They are
+* taken from the mixer's own wire loads by port position, so the bench follows whatever values the
+* floorplan puts there, and every other route is grounded.
 Xwires vss vss vss vcm vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vss rst vss vss vss mixer_wires
 Efollow follow vss vcm vss 1
