@@ -53,10 +53,6 @@ Rrst_a rst_a_src rst_a 50
 
 Xdut rf_in lo_in ia0 ia1 ia2 ia3 ib0 ib1 ib2 ib3 dump_a dump_b rst_a rst_b out vdd 0 mixer_core
 
-* Bottom plates of Cc, on a node inside the transconductor, and of Cin and Cinp (18 fF each) on rf_in
-Cbottom xdut.xgm.drain 0 9.7f
-Cbottom_in rf_in 0 36f
-
 * Sequencer timing at the corner being run
 * Means of clock-to-output and slowest 10 to 90% edges from sequencer_cells on the schematic cells,
 * 15 fF on each integrate line and 40 fF on each dump and reset line, run at commit e937f5d. A corner

@@ -11,9 +11,6 @@ Rterm in 0 50
 Xdut in gmout vdd 0 mixer_gm
 Vmeas gmout tap 0
 
-* Bottom plate of Cc, met3 to substrate: 22 um square at 12.4 aF/um2 plus 41 aF/um of edge
-Cbottom xdut.drain 0 9.7f
-
 * S_lo on and S_lob off, both to the vcm stand-in
 Vlo lo 0 {vdd}
 Vlob lob 0 0

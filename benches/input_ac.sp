@@ -10,11 +10,6 @@ Vmeas in rf_in 0
 
 Xdut rf_in tap vdd 0 mixer_gm
 
-* Bottom plates, met3 to substrate at 12.4 aF/um2 plus 41 aF/um of edge. Cin and Cinp (32 um
-* squares) have theirs on rf_in, 18 fF each, which the fixtures carry as well.
-Cbottom_in rf_in 0 36f
-Cbottom xdut.drain 0 9.7f
-
 * Output load while S_lo conducts
 * The input sees the output only through the input devices' Cgd and the Rf network, and S_lo
 * conducts for half of every cycle into hist, so the load is S_lo on into Ch and one Cr, with S_lob

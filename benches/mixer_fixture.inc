@@ -9,9 +9,5 @@ Rrst rst_src rst_n 50
 
 Xdut rf_in lo_in clk8 rst_n out vdd 0 mixer
 
-* Bottom plates of Cc, on a node inside the transconductor, and of Cin and Cinp (18 fF each) on rf_in
-Cbottom xdut.xcore.xgm.drain 0 9.7f
-Cbottom_in rf_in 0 36f
-
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/build/mixer_sequencer.spice

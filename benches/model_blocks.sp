@@ -13,7 +13,6 @@ Vsrc src 0 0 ac 1
 Rsrc src in 50
 Rterm in 0 50
 Xgm in gmout vdd 0 mixer_gm
-Cbottom xgm.drain 0 9.7f
 Vmeas gmout gmtap 0
 Vgmtap gmtap 0 0.35 ac 0
 

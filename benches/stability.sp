@@ -16,7 +16,6 @@ Vsrc_fb src_fb 0 0
 Rsrc_fb src_fb in_fb 50
 Rterm_fb in_fb 0 50
 Xgm_fb in_fb tap_fb vdd 0 mixer_gm
-Cbottom_fb xgm_fb.drain 0 9.7f
 Ctap_fb tap_fb 0 25f
 XSLO_fb tap_fb vdd vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
 XSLOB_fb tap_fb 0 vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
@@ -26,7 +25,6 @@ Vsrc_fw src_fw 0 0
 Rsrc_fw src_fw in_fw 50
 Rterm_fw in_fw 0 50
 Xgm_fw in_fw tap_fw vdd 0 mixer_gm
-Cbottom_fw xgm_fw.drain 0 9.7f
 Ctap_fw tap_fw 0 25f
 XSLO_fw tap_fw vdd vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
 XSLOB_fw tap_fw 0 vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
@@ -38,7 +36,6 @@ Vsrc_bfb src_bfb 0 0
 Rsrc_bfb src_bfb in_bfb 50
 Rterm_bfb in_bfb 0 50
 Xgm_bfb in_bfb tap_bfb vdd 0 mixer_gm
-Cbottom_bfb xgm_bfb.drain 0 9.7f
 Ctap_bfb tap_bfb 0 25f
 XSLO_bfb tap_bfb vdd vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
 XSLOB_bfb tap_bfb 0 vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
@@ -48,7 +45,6 @@ Vsrc_bfw src_bfw 0 0
 Rsrc_bfw src_bfw in_bfw 50
 Rterm_bfw in_bfw 0 50
 Xgm_bfw in_bfw tap_bfw vdd 0 mixer_gm
-Cbottom_bfw xgm_bfw.drain 0 9.7f
 Ctap_bfw tap_bfw 0 25f
 XSLO_bfw tap_bfw vdd vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
 XSLOB_bfw tap_bfw 0 vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
@@ -61,7 +57,6 @@ Vsrc_rfb src_rfb 0 0
 Rsrc_rfb src_rfb in_rfb 50
 Rterm_rfb in_rfb 0 50
 Xgm_rfb in_rfb tap_rfb vdd 0 mixer_gm
-Cbottom_rfb xgm_rfb.drain 0 9.7f
 Ctap_rfb tap_rfb 0 25f
 XSLO_rfb tap_rfb vdd vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
 XSLOB_rfb tap_rfb 0 vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
@@ -71,7 +66,6 @@ Vsrc_rfw src_rfw 0 0
 Rsrc_rfw src_rfw in_rfw 50
 Rterm_rfw in_rfw 0 50
 Xgm_rfw in_rfw tap_rfw vdd 0 mixer_gm
-Cbottom_rfw xgm_rfw.drain 0 9.7f
 Ctap_rfw tap_rfw 0 25f
 XSLO_rfw tap_rfw vdd vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
 XSLOB_rfw tap_rfw 0 vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74

@@ -8,7 +8,6 @@ Vsrc src 0 0
 Rsrc src in 50
 Rterm in 0 50
 Xgm in tap vdd 0 mixer_gm
-Cbottom xgm.drain 0 9.7f
 Ctap tap 0 25f
 
 * S_lo and S_lob both into vcm, as if the LO stood still
