@@ -190,11 +190,11 @@ layout = sheet.layout
 # Master gate, master keeper, master inverter, slave gate, slave keeper, output stage, from the
 # integrate line on the west to S_int on the east. Four clock lines cross every slice on met2,
 # and the slices are stacked, each mirrored onto the next, so they share their rails.
-SLICE = Row(1.5, 3.0, 3)
-SLICE_WIDTH = 13.2
+SLICE = Row(1.5, 2.5, 3)
+SLICE_WIDTH = 13.64
 SLICE_PITCH = SLICE.vdd
-CLOCK_X = {"ckm": 1.9, "ckmb": 4.95, "cks": 5.55, "cksb": 9.2}
-POWER_X = {"vss": (0.45, 11.85), "vdd": (1.25, 12.65)}
+CLOCK_X = {"ckm": 1.9, "ckmb": 4.95, "cks": 5.55, "cksb": 9.64}
+POWER_X = {"vss": (0.45, 12.29), "vdd": (1.25, 13.09)}
 LINE_Y = SLICE.track[2]
 
 slice_cell = layout.create_cell("mixer_lo_driver_slice")
@@ -261,18 +261,25 @@ pen.strap(s_mn, 1.0, 2.0)
 pen.met1(g_kmn, s_mn, t1)
 pen.via1(s_mn, t1)
 
-# Slave gate: cks on the nfet, cksb on the pfet
-(s_mn2, s_qn), (g_st,) = pen.device(6.7, 1.5, 3.0)
+# Slave gate: cks on the nfet, cksb on the pfet, which is folded to keep the p band at 2.5 um.
+# Its outer drains join in li above the diffusion, over the qn strip between them.
+(s_mn2, s_qn), (g_st,) = pen.island("n", 6.7, 1.5, 1)
+(_, _, s_mn3), (_, g_st2) = pen.island("p", 6.7, 1.5, 2)
 pen.bridge(s_mn, s_mn2, "n", 1.0)
-pen.bridge(s_mn, s_mn2, "p", 2.0)
+pen.bridge(s_mn, s_mn2, "p", 1.5)
+mn_join = SLICE.p_bottom + 2.0
+pen.li(s_mn2, SLICE.p_bottom + 1.4, s_mn2, mn_join)
+pen.li(s_mn3, SLICE.p_bottom + 1.4, s_mn3, mn_join)
+pen.li(s_mn2, mn_join, s_mn3, mn_join)
 
 # Slave keeper: cksb on the inner nfet, cks on the inner pfet, S_int on the outer pair
-(s_qn2, _, s_skeep), (g_ks, g_ksa) = pen.device(7.7, 0.42, 0.42, gates=2)
+(s_qn2, _, s_skeep), (g_ks, g_ksa) = pen.device(8.14, 0.42, 0.42, gates=2)
 pen.bridge(s_qn, s_qn2, "n", 0.42)
-pen.bridge(s_qn, s_qn2, "p", 0.42)
 pen.to_rail(s_skeep, "n", 0.42)
 pen.to_rail(s_skeep, "p", 0.42)
-pen.strap(s_qn, 1.5, 3.0)
+pen.strap(s_qn, 1.5, 1.5)
+pen.strap(s_qn2, 0.42, 0.42)
+pen.via1(s_qn2, t3)
 
 # cks: slave gate nfet and keeper pfet
 pen.split_gate(g_st, "n")
@@ -287,6 +294,8 @@ pen.via1(CLOCK_X["cks"], t2)
 
 # cksb: slave gate pfet and keeper nfet
 pen.split_gate(g_st, "p")
+pen.box("poly", g_st2 - 0.075, t4 - 0.165, g_st2 + 0.075, SLICE.p_bottom)
+pen.box("poly", g_st, t4 - 0.165, g_st2 + 0.075, t4 + 0.165)
 pen.li(g_st, t1, g_st, t4)
 pen.mcon(g_st, t1)
 pen.split_gate(g_ks, "n")
@@ -297,7 +306,7 @@ pen.met1(g_st, CLOCK_X["cksb"], t1)
 pen.via1(CLOCK_X["cksb"], t1)
 
 # Output stage, three fingers joined across the channel
-sd_out, g_out = pen.device(9.6, 1.5, 2.5, gates=3)
+sd_out, g_out = pen.device(10.04, 1.5, 2.5, gates=3)
 for x in sd_out[0::2]:
     pen.to_rail(x, "n", 1.5)
     pen.to_rail(x, "p", 2.5)
@@ -319,12 +328,14 @@ for x in sd_out[1::2]:
 pen.met1(g_ksa, sd_out[-1], t2)
 pen.via2(sd_out[-1], LINE_Y)
 pen.box("met3", sd_out[-1], LINE_Y - 0.2, SLICE_WIDTH, LINE_Y + 0.2)
-pen.npc(2.2, 11.5)
+pen.npc(2.2, 11.94)
 
 # LO front end
 # Two rows mirrored about their shared vss rail at AXIS: the x side (NOR half, xb, lo, ckmd and the
 # master clocks) below, the y side above. The slices' clock lines are fed at the middle of the stack.
-FRONT = Row(3.0, 7.0, 5)
+# The p band is 1 um taller than the output pfet needs, which puts the front end's vdd rails
+# clear of the slices' vss rails where both reach the supply straps.
+FRONT = Row(3.0, 8.05, 5)
 SLICE_X = 13.0
 SLICES = 8
 AXIS = SLICE_PITCH * SLICES / 2
