@@ -193,8 +193,8 @@ layout = sheet.layout
 SLICE = Row(1.5, 2.5, 3)
 SLICE_WIDTH = 13.64
 SLICE_PITCH = SLICE.vdd
-CLOCK_X = {"ckm": 1.9, "ckmb": 4.95, "cks": 5.55, "cksb": 9.64}
-POWER_X = {"vss": (0.45, 12.29), "vdd": (1.25, 13.09)}
+CLOCK_X = {"ckm": 1.9, "ckmb": 5.1, "cks": 7.785, "cksb": 9.64}
+POWER_X = {"vss": (0.3, 12.44), "vdd": (0.9, 13.14)}
 LINE_Y = SLICE.track[2]
 
 slice_cell = layout.create_cell("mixer_lo_driver_slice")
@@ -204,10 +204,10 @@ t0, t1, t2, t3, t4 = SLICE.t0, SLICE.track[1], SLICE.track[2], SLICE.track[3], S
 pen.rails(0.0, SLICE_WIDTH, 0.3, SLICE_WIDTH - 0.3, well1=2.2, well2=SLICE_WIDTH - 0.3)
 for net, columns in POWER_X.items():
     for x in columns:
-        pen.box("met2", x - 0.25, 0.0, x + 0.25, SLICE.vdd)
+        pen.box("met2", x - 0.2, 0.0, x + 0.2, SLICE.vdd)
         pen.via1(x, 0.0 if net == "vss" else SLICE.vdd)
 for x in CLOCK_X.values():
-    pen.met2(x, 0.0, SLICE.vdd)
+    pen.box("met2", x - 0.1, 0.0, x + 0.1, SLICE.vdd)
 
 # Master gate: ckm on the nfet, ckmb on the pfet
 (s_in, s_m), (g_tg,) = pen.device(2.5, 0.5, 1.0)
@@ -332,27 +332,32 @@ pen.npc(2.2, 11.94)
 
 # LO front end
 # Two rows mirrored about their shared vss rail at AXIS: the x side (NOR half, xb, lo, ckmd and the
-# master clocks) below, the y side above. The slices' clock lines are fed at the middle of the stack.
-# The p band is 1 um taller than the output pfet needs, which puts the front end's vdd rails
+# master clocks) below, the y side above. The front end sits on the third slice rail, so that the
+# lo and lob wires to their pins at the bottom of the east edge stay short.
+# The p band is about 1 um taller than the output pfet needs, which puts the front end's vdd rails
 # clear of the slices' vss rails where both reach the supply straps.
 FRONT = Row(3.0, 8.05, 5)
 SLICE_X = 13.0
 SLICES = 8
-AXIS = SLICE_PITCH * SLICES / 2
+AXIS = 2 * SLICE_PITCH
 CROSS_X = {"x": 6.3, "y": 6.9}
 FEED_Y = {"low": 4.2, "high": 5.8}
 OUT_X = 8.085
-OUT_Y = 0.5
+OUT_Y = 0.8
 FRONT_EAST = 12.2
 
 
 def front_row(side):
-    """One side of the front end; the two calls differ only in net names, up to the input stage."""
+    """One side of the front end.
+
+    Both sides draw the same NOR half, pre-driver, output stage and first clock inverter. Only the input
+    stage and the last two clock inverters differ.
+    """
     flip = side == "x"
     other = "y" if side == "x" else "x"
     pen = Pen(sheet, sheet.top, FRONT, base=AXIS, flip=flip)
     t = FRONT.track
-    pen.rails(0.5, SLICE_X + 1.5, 0.8, FRONT_EAST, well1=0.6, well2=FRONT_EAST + 0.18)
+    pen.rails(0.5, SLICE_X + 1.2, 0.8, FRONT_EAST, well1=0.6, well2=FRONT_EAST + 0.18)
     pen.npc(0.4, FRONT_EAST)
     for net, x in (("vss", POWER_X["vss"][0]), ("vdd", POWER_X["vdd"][0])):
         pen.via1(SLICE_X + x, 0.0 if net == "vss" else FRONT.vdd)
@@ -400,6 +405,7 @@ def front_row(side):
     n_middle = pen.sd_met1(s_x1, "n", 2.0)
     pen.box("met1", s_x1 - 0.13, n_middle - 0.13, s_x2 + 0.13, n_middle + 0.13)
     pen.strap(s_x2, 2.0, 6.0)
+    pen.label("met2", side, s_x2, FRONT.t0)
     pen.through_gate(g_nin, 3)
     pen.met1(s_in, g_nin, t[3])
     pen.via1(s_in, t[3])
@@ -413,6 +419,7 @@ def front_row(side):
     pen.to_rail(s_vss, "p", 4.0)
     pen.through_gate(g_pre, 2)
     pen.strap(s_pre, 2.0, 4.0)
+    pen.label("met2", side + "b", s_pre, FRONT.t0)
     pen.met1(s_x2, CROSS_X[side], t[2])
     pen.via1(s_x2, t[2])
 
@@ -440,17 +447,18 @@ def front_row(side):
     pen.via3(s_out, OUT_Y)
 
     # First capture-clock inverter
+    names = ["ckmb", "ckm"] if side == "x" else ["cksb", "cks"]
     (s_vss, s_d), (g_d,) = pen.device(9.0, 1.0, 2.0)
     pen.to_rail(s_vss, "n", 1.0)
     pen.to_rail(s_vss, "p", 2.0)
     pen.through_gate(g_d, 3)
     pen.strap(s_d, 1.0, 2.0)
+    pen.label("met2", names[0][:3] + "d", s_d, FRONT.t0)
     pen.met1(s_pre, g_d, t[3])
     pen.via1(s_pre, t[3])
 
     # Second and third capture-clock inverters, master or slave
-    sizes = [(1.5, 3.0), (1.0, 2.0)] if side == "x" else [(2.0, 4.0), (1.5, 3.0)]
-    names = ["ckmb", "ckm"] if side == "x" else ["cksb", "cks"]
+    sizes = [(3.0, 6.0), (2.5, 5.0)] if side == "x" else [(3.0, 6.0), (3.0, 6.0)]
     (s_vss, s_b), (g_b,) = pen.device(10.0, *sizes[0])
     pen.to_rail(s_vss, "n", sizes[0][0])
     pen.to_rail(s_vss, "p", sizes[0][1])
@@ -458,6 +466,7 @@ def front_row(side):
     pen.met1(s_d, g_b, t[2])
     pen.via1(s_d, t[2])
     pen.strap(s_b, *sizes[0])
+    pen.label("met2", names[0], s_b, FRONT.t0)
     (s_vss, s_c), (g_c,) = pen.device(11.0, *sizes[1])
     pen.to_rail(s_vss, "n", sizes[1][0])
     pen.to_rail(s_vss, "p", sizes[1][1])
@@ -465,6 +474,7 @@ def front_row(side):
     pen.met1(s_b, g_c, t[3])
     pen.via1(s_b, t[3])
     pen.strap(s_c, *sizes[1])
+    pen.label("met2", names[1], s_c, FRONT.t0)
 
     # Clock feeds on met3 to the slices' lines
     for x, name, level in ((s_b, names[0], "low"), (s_c, names[1], "high")):
@@ -492,9 +502,10 @@ for k, name in enumerate(LINES):
     sheet.label("met3", f"i{name}", 0.2, line_y)
     sheet.label("met3", f"s{name}", EAST - 0.2, line_y)
 
-# lo and lob to the east edge on met4. lob steps east by the pins' spacing before it drops, so both
-# wires have the same length.
-LO_Y, LOB_Y = 0.8, 1.8
+# lo and lob to the east edge on met4
+# lob steps 0.8 um east before it drops. Taps and pins are both 1.6 um apart, so the two wires have the
+# same length, and the pins' spacing keeps the coupling between them near 2 fF.
+LO_Y, LOB_Y = 0.7, 2.3
 lo_tap, lob_tap = AXIS - OUT_Y, AXIS + OUT_Y
 sheet.box("met4", OUT_X - 0.2, LO_Y - 0.2, OUT_X + 0.2, lo_tap)
 sheet.box("met4", OUT_X - 0.2, LO_Y - 0.2, EAST, LO_Y + 0.2)
@@ -504,6 +515,10 @@ sheet.box("met4", step - 0.2, LOB_Y - 0.2, step + 0.2, lob_tap + 0.2)
 sheet.box("met4", step - 0.2, LOB_Y - 0.2, EAST, LOB_Y + 0.2)
 sheet.label("met4", "lo", EAST - 0.2, LO_Y)
 sheet.label("met4", "lob", EAST - 0.2, LOB_Y)
+
+# The front end's lower vdd rail lies below the slices, so their vdd strap is carried down to it
+vdd_x = SLICE_X + POWER_X["vdd"][0]
+sheet.box("met2", vdd_x - 0.2, AXIS - FRONT.vdd - 0.16, vdd_x + 0.2, 0.2)
 
 # Supplies and the master clock, labelled in the top cell
 sheet.label("met1", "vss", 0.7, AXIS)
