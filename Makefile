@@ -5,10 +5,10 @@ PYTHON_EXE ?= python3
 LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQUENCER_PORTS = clk8 rst_n int_a0 int_a1 int_a2 int_a3 int_b0 int_b1 int_b2 int_b3 dump_a dump_b rst_a rst_b
 
-.PHONY: all deps sequencer sequencer-bench flow layout layout-picture test tones model
+.PHONY: all deps sequencer sequencer-bench flow layout floorplan layout-picture test tones model
 .PHONY: records records-filter records-blocker datasheet signoff clean
 
-all: sequencer layout
+all: sequencer layout floorplan
 
 # Sequencer netlist
 sequencer: build/mixer_sequencer.spice
@@ -30,6 +30,12 @@ layout: $(LAYOUTS)
 
 build/gds/%.gds: layout/%.py layout/sky130.py
 	$(PYTHON_EXE) layout/$*.py $@
+
+# Routes between the drawn blocks, as wire loads, and the floorplan's picture (generated, committed)
+floorplan: spice/mixer_wires.spice
+
+spice/mixer_wires.spice: scripts/floorplan.py $(LAYOUTS)
+	$(PYTHON_EXE) scripts/floorplan.py --wires $@ --png doc/floorplan.png
 
 layout-picture: build/gds/mixer_bank.gds
 	$(PYTHON_EXE) layout/render_png.py build/gds/mixer_bank.gds doc/mixer_bank_layout.png

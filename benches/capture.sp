@@ -28,20 +28,21 @@ Rclk clk_src clk8 50
 Vrst rst_src 0 pwl(0 0 {trel} 0 {trel+100p} {vdd})
 Rrst rst_src rst_n 50
 
-* Sequencer and its routes to the LO driver
+* Sequencer and its routes to the LO driver and the bank
+.include $ROOT/spice/mixer_wires.spice
 Xseq clk8 rst_n ia0 ia1 ia2 ia3 ib0 ib1 ib2 ib3 dump_a dump_b rst_a rst_b vdd 0 mixer_sequencer
-Cia0 ia0 0 10f
-Cia1 ia1 0 10f
-Cia2 ia2 0 10f
-Cia3 ia3 0 10f
-Cib0 ib0 0 10f
-Cib1 ib1 0 10f
-Cib2 ib2 0 10f
-Cib3 ib3 0 10f
-Cdump_a dump_a 0 40f
-Cdump_b dump_b 0 40f
-Crst_a rst_a 0 40f
-Crst_b rst_b 0 40f
+Cia0 ia0 0 {wire_ia0}
+Cia1 ia1 0 {wire_ia1}
+Cia2 ia2 0 {wire_ia2}
+Cia3 ia3 0 {wire_ia3}
+Cib0 ib0 0 {wire_ib0}
+Cib1 ib1 0 {wire_ib1}
+Cib2 ib2 0 {wire_ib2}
+Cib3 ib3 0 {wire_ib3}
+Cdump_a dump_a 0 {30e-15+wire_dump_a}
+Cdump_b dump_b 0 {30e-15+wire_dump_b}
+Crst_a rst_a 0 {30e-15+wire_rst_a}
+Crst_b rst_b 0 {30e-15+wire_rst_b}
 
 Xdut lo_in ia0 ia1 ia2 ia3 ib0 ib1 ib2 ib3 lo lob sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 vdd 0 mixer_lo_driver
 Xgates lo lob sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 vcm bank_gates
@@ -65,12 +66,13 @@ Xcopy copy_lo_in copy_ia0 copy_ia1 copy_ia2 copy_ia3 copy_ib0 copy_ib1 copy_ib2 
 Xcopy_gates copy_lo copy_lob copy_sa0 copy_sa1 copy_sa2 copy_sa3 copy_sb0 copy_sb1 copy_sb2 copy_sb3 vcm bank_gates
 
 * Bank switch gates and their routes
-* Each S_int line carries its 5 fF route and up to 30 fF of wiring inside the drawn bank (its extraction)
+* Each line carries its route from the floorplan and the wiring inside the drawn bank (its extraction):
+* about 5 fF on lo and lob, up to 35 fF on an S_int line and 27 fF on a dump or reset line
 .subckt bank_gates lo lob sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 vcm
 XSLO vcm lo vcm 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
 XSLOB vcm lob vcm 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
-Clo lo 0 20f
-Clob lob 0 20f
+Clo lo 0 {5e-15+wire_lo}
+Clob lob 0 {5e-15+wire_lob}
 XSA0 vcm sa0 vcm 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
 XSA1 vcm sa1 vcm 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
 XSA2 vcm sa2 vcm 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
@@ -79,14 +81,14 @@ XSB0 vcm sb0 vcm 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1
 XSB1 vcm sb1 vcm 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
 XSB2 vcm sb2 vcm 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
 XSB3 vcm sb3 vcm 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
-Csa0 sa0 0 35f
-Csa1 sa1 0 35f
-Csa2 sa2 0 35f
-Csa3 sa3 0 35f
-Csb0 sb0 0 35f
-Csb1 sb1 0 35f
-Csb2 sb2 0 35f
-Csb3 sb3 0 35f
+Csa0 sa0 0 {30e-15+wire_sa0}
+Csa1 sa1 0 {30e-15+wire_sa1}
+Csa2 sa2 0 {30e-15+wire_sa2}
+Csa3 sa3 0 {30e-15+wire_sa3}
+Csb0 sb0 0 {30e-15+wire_sb0}
+Csb1 sb1 0 {30e-15+wire_sb1}
+Csb2 sb2 0 {30e-15+wire_sb2}
+Csb3 sb3 0 {30e-15+wire_sb3}
 .ends bank_gates
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

@@ -24,9 +24,10 @@ Vquiet quiet 0 0.35
 XPLO probe lob quiet 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
 XPLOB probe lob quiet 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
 
-* Routes that the switches swap as well: 25 fF to the bank, as in the wire loads, and 10 fF of tap
-* wiring inside the drawn bank (its extraction, coupling included)
-Croute probe 0 35f
+* Routes that the switches swap as well: the route from the transconductor (the floorplan's wire load)
+* and 10 fF of tap wiring inside the drawn bank (its extraction, coupling included)
+.include $ROOT/spice/mixer_wires.spice
+Croute probe 0 {10e-15+wire_tap}
 
 .control
 op

@@ -24,8 +24,9 @@ Ch hist 0 14p
 Cr hist 0 2p
 Rhold hist vcm 1g
 
-* Routes on tap: 25 fF to the bank, as in the wire loads, and 10 fF inside the drawn bank
-Croute tap 0 35f
+* Routes on tap: the floorplan's route to the bank and 10 fF inside the drawn bank
+.include $ROOT/spice/mixer_wires.spice
+Croute tap 0 {10e-15+wire_tap}
 
 .control
 op

@@ -32,11 +32,12 @@ Vib3 ib3 0 pulse(0 {vdd} {tref+64*period+d7-tdata/2} {tdata} {tdata} {8*period-t
 
 Xdut lo_in ia0 ia1 ia2 ia3 ib0 ib1 ib2 ib3 lo lob sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 vdd 0 mixer_lo_driver
 
-* Bank switch gates and their routes
+* Bank switch gates, their routes from the floorplan and the wiring inside the drawn bank
+.include $ROOT/spice/mixer_wires.spice
 XSLO vcm lo vcm 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
 XSLOB vcm lob vcm 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
-Clo lo 0 20f
-Clob lob 0 20f
+Clo lo 0 {5e-15+wire_lo}
+Clob lob 0 {5e-15+wire_lob}
 XSA0 vcm sa0 vcm 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
 XSA1 vcm sa1 vcm 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
 XSA2 vcm sa2 vcm 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
@@ -45,14 +46,14 @@ XSB0 vcm sb0 vcm 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1
 XSB1 vcm sb1 vcm 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
 XSB2 vcm sb2 vcm 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
 XSB3 vcm sb3 vcm 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
-Csa0 sa0 0 15f
-Csa1 sa1 0 15f
-Csa2 sa2 0 15f
-Csa3 sa3 0 15f
-Csb0 sb0 0 15f
-Csb1 sb1 0 15f
-Csb2 sb2 0 15f
-Csb3 sb3 0 15f
+Csa0 sa0 0 {30e-15+wire_sa0}
+Csa1 sa1 0 {30e-15+wire_sa1}
+Csa2 sa2 0 {30e-15+wire_sa2}
+Csa3 sa3 0 {30e-15+wire_sa3}
+Csb0 sb0 0 {30e-15+wire_sb0}
+Csb1 sb1 0 {30e-15+wire_sb1}
+Csb2 sb2 0 {30e-15+wire_sb2}
+Csb3 sb3 0 {30e-15+wire_sb3}
 
 .control
 save v(lo) v(lob) v(sa0) v(sa1) v(sa2) v(sa3) v(sb0) v(sb1) v(sb2) v(sb3) i(vsup)

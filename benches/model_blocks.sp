@@ -50,7 +50,7 @@ Vib3 ib3 0 0
 
 * Bank reference on its own, with its route, probed by a current
 Xvcm vcmref vdd 0 mixer_vcm
-Cvcmroute vcmref 0 30f
+Cvcmroute vcmref 0 {wire_vcm}
 Iprobe 0 vcmref dc 0 ac 0
 
 .control

@@ -22,7 +22,8 @@ Rterm in 0 50
 
 * Transconductor into S_lo, Ch and one Cr
 Xgm in tap vdd 0 mixer_gm
-Ctap tap 0 25f
+.include $ROOT/spice/mixer_wires.spice
+Ctap tap 0 {wire_tap}
 Vmeas tap tap_switch 0
 XSLO tap_switch vdd hist 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
 XSLOB tap 0 vcm 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74

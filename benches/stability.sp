@@ -13,10 +13,11 @@ Vdrive drive 0 dc 0 ac 1
 Vvcm vcm_ideal 0 0.35
 
 Vsrc_fb src_fb 0 0
+.include $ROOT/spice/mixer_wires.spice
 Rsrc_fb src_fb in_fb 50
 Rterm_fb in_fb 0 50
 Xgm_fb in_fb tap_fb vdd 0 mixer_gm
-Ctap_fb tap_fb 0 25f
+Ctap_fb tap_fb 0 {wire_tap}
 XSLO_fb tap_fb vdd vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
 XSLOB_fb tap_fb 0 vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
 Cdrive_fb xgm_fb.drain drive 1
@@ -25,7 +26,7 @@ Vsrc_fw src_fw 0 0
 Rsrc_fw src_fw in_fw 50
 Rterm_fw in_fw 0 50
 Xgm_fw in_fw tap_fw vdd 0 mixer_gm
-Ctap_fw tap_fw 0 25f
+Ctap_fw tap_fw 0 {wire_tap}
 XSLO_fw tap_fw vdd vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
 XSLOB_fw tap_fw 0 vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
 Cdrive_fw xgm_fw.gate drive 1
@@ -36,7 +37,7 @@ Vsrc_bfb src_bfb 0 0
 Rsrc_bfb src_bfb in_bfb 50
 Rterm_bfb in_bfb 0 50
 Xgm_bfb in_bfb tap_bfb vdd 0 mixer_gm
-Ctap_bfb tap_bfb 0 25f
+Ctap_bfb tap_bfb 0 {wire_tap}
 XSLO_bfb tap_bfb vdd vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
 XSLOB_bfb tap_bfb 0 vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
 Cdrive_bfb xgm_bfb.bias_n drive 1
@@ -45,7 +46,7 @@ Vsrc_bfw src_bfw 0 0
 Rsrc_bfw src_bfw in_bfw 50
 Rterm_bfw in_bfw 0 50
 Xgm_bfw in_bfw tap_bfw vdd 0 mixer_gm
-Ctap_bfw tap_bfw 0 25f
+Ctap_bfw tap_bfw 0 {wire_tap}
 XSLO_bfw tap_bfw vdd vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
 XSLOB_bfw tap_bfw 0 vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
 Cdrive_bfw xgm_bfw.trip drive 1
@@ -57,7 +58,7 @@ Vsrc_rfb src_rfb 0 0
 Rsrc_rfb src_rfb in_rfb 50
 Rterm_rfb in_rfb 0 50
 Xgm_rfb in_rfb tap_rfb vdd 0 mixer_gm
-Ctap_rfb tap_rfb 0 25f
+Ctap_rfb tap_rfb 0 {wire_tap}
 XSLO_rfb tap_rfb vdd vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
 XSLOB_rfb tap_rfb 0 vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
 Cdrive_rfb xgm_rfb.ref_p drive 1
@@ -66,7 +67,7 @@ Vsrc_rfw src_rfw 0 0
 Rsrc_rfw src_rfw in_rfw 50
 Rterm_rfw in_rfw 0 50
 Xgm_rfw in_rfw tap_rfw vdd 0 mixer_gm
-Ctap_rfw tap_rfw 0 25f
+Ctap_rfw tap_rfw 0 {wire_tap}
 XSLO_rfw tap_rfw vdd vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
 XSLOB_rfw tap_rfw 0 vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
 Cdrive_rfw xgm_rfw.ref_g drive 1
@@ -81,7 +82,7 @@ Ccr0 cr0 vss 2p
 Ccr1 cr1 vss 2p
 Ccr2 cr2 vss 2p
 Ccr3 cr3 vss 2p
-Croute vcm vss 30f
+Croute vcm vss {wire_vcm}
 .ends reset_load
 
 * vcm follower loop, split at shunt, which drives XMSH and, through XCC, the pull-up XMUP.

@@ -8,7 +8,8 @@ Vsrc src 0 0
 Rsrc src in 50
 Rterm in 0 50
 Xgm in tap vdd 0 mixer_gm
-Ctap tap 0 25f
+.include $ROOT/spice/mixer_wires.spice
+Ctap tap 0 {wire_tap}
 
 * S_lo and S_lob both into vcm, as if the LO stood still
 XSLO tap vdd vcm 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
@@ -16,7 +17,7 @@ XSLOB tap vdd vcm 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1
 
 * vcm reference with the bank held in reset: every Cr on vcm, Cb through the dump switches
 Xvcm vcm vdd 0 mixer_vcm
-Croute vcm 0 30f
+Croute vcm 0 {wire_vcm}
 .subckt reset_group vcm out rst vss
 XSRST0 cr0 rst vcm vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XSRST1 cr1 rst vcm vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
