@@ -75,15 +75,14 @@ records-blocker: deps sequencer layout
 
 # Datasheet table and plots from a finished sign-off run (make signoff, or .ci/run) and records/;
 # RUN names that run in the table, such as RUN="the CI run of commit abc1234"
-SIGNOFF_VALUES ?= build/signoff/mixer/spec/values.csv
-BANK_VALUES ?= build/signoff/bank/spec/values.csv
+SIGNOFF_ROOT ?= build/signoff
+SIGNOFF_VALUES ?= $(SIGNOFF_ROOT)/mixer/spec/values.csv
 datasheet:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check 'matplotlib>=3.7'
-	$(PYTHON) scripts/datasheet.py --values $(SIGNOFF_VALUES) --bank-values $(BANK_VALUES) --run "$(RUN)"
+	$(PYTHON) scripts/datasheet.py --values $(SIGNOFF_VALUES) $(foreach block,bank gm lo_driver vcm,--block $(block)=$(SIGNOFF_ROOT)/$(block)/spec/values.csv) --run "$(RUN)"
 
-signoff: sequencer layout
-	signoff run signoff/bank.toml
-	signoff run signoff/mixer.toml
+signoff: sequencer layout floorplan
+	for config in bank gm lo_driver vcm mixer; do signoff run signoff/$$config.toml || exit 1; done
 
 clean:
 	rm -rf build

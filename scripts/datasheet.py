@@ -17,25 +17,25 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 
 # What each bench simulates
 VIEWS = {
-    "tones": "schematic, bank extracted; drops on the analog core",
-    "capture": "standard-cell transistors into the LO driver schematic",
-    "vcm_reset": "schematic",
+    "tones": "analog core extracted, sequencer cells; drops on the analog core",
+    "capture": "standard-cell transistors into the extracted LO driver",
+    "vcm_reset": "extracted layout",
     "bank_caps": "extracted layout",
-    "alias": "schematic, bank extracted, mismatch",
-    "linearity": "schematic, bank extracted",
-    "model": "model against schematic with bank extracted",
-    "model_blocks": "schematic, bank extracted",
-    "noise": "schematic, .noise estimate",
-    "stability": "schematic",
-    "startup": "schematic",
-    "gm_block": "schematic",
-    "lo_driver_block": "schematic",
-    "vcm_block": "schematic",
+    "alias": "analog core extracted, mismatch",
+    "linearity": "analog core extracted",
+    "model": "model against the extracted analog core",
+    "model_blocks": "extracted layout",
+    "noise": "extracted layout, .noise estimate",
+    "stability": "extracted layout",
+    "startup": "extracted layout",
+    "gm_block": "extracted layout",
+    "lo_driver_block": "extracted layout",
+    "vcm_block": "extracted layout",
     "sequencer": "RTL in Icarus, no corner",
     "sequencer_cells": "standard-cell transistors",
     "flow": "routed layout, worst of the slow and fast Liberty corners",
     "bank_alias": "extracted layout",
-    "input_ac": "schematic transconductor into the bank's load",
+    "input_ac": "extracted transconductor into the bank's load",
 }
 
 BANDS = (470, 620, 770)
@@ -274,7 +274,7 @@ def input_load_table(spec, run):
     lines = [["``lo_in``", "LO", *(f"{logs[corner]['lo_in_cap_ff']:.1f}" for corner in CORNERS)],
              ["``clk8``", "LO/8", *(f"{logs[corner]['clk8_cap_ff']:.1f}" for corner in CORNERS)]]
     title = ("Switched input capacitance in fF, the charge of each rising edge over the swing, at 770 MHz "
-             f"(tones, whole circuit, schematic with the bank extracted), {run}")
+             f"(tones, whole circuit, analog core extracted), {run}")
     return simple_table(["Input", "Rate", *CORNERS], lines, title)
 
 
@@ -296,7 +296,7 @@ def rf_input_table(spec, rows, values, run):
             if corner not in checked or abs(checked[corner] - worst_band) > 1e-3:
                 raise SystemExit(f"input_ac: the log at {corner} does not match row {match['name']} of values.csv")
     header = ["Corner", "MHz", "Parallel R (ohm)", "Parallel C (fF)", "S11 bare (dB)", "S11 terminated (dB)"]
-    title = f"Input of rf_in (input_ac, schematic transconductor into the bank's load), {run}"
+    title = f"Input of rf_in (input_ac, extracted transconductor into the bank's load), {run}"
     return simple_table(header, lines, title)
 
 
@@ -314,17 +314,19 @@ def corner_table(spec, config, rows, values, run):
         if limits is None:
             raise SystemExit(f"no row on {figure}")
         lines.append([label, unit, *per_corner(limits, figure_entries(rows, values, figure, at_770))])
-    title = (f"Operation at each corner, 770 MHz (tones, whole circuit, and alias, analog core; schematic "
-             f"with the bank extracted), {run}")
+    title = (f"Operation at each corner, 770 MHz (tones, whole circuit, and alias, analog core; every "
+             f"analog block extracted), {run}")
     return simple_table(["Figure", "Unit", *CORNERS], lines, title)
 
 
-def views_table(mixer, bank, netlists, run):
-    """Each block's view in the mixer's benches, from the layout keys and the netlist column."""
+def views_table(mixer, blocks, netlists, run):
+    """Each block's view in the mixer's benches, from the layout keys and the netlist column.
+
+    `blocks` are the drawn blocks' own configurations, each holding its cells and its rows."""
     library = mixer["library"]
     drawn = {cell["name"]: cell for cell in mixer.get("cell", []) if "layout" in cell}
-    own_cells = bank["library"]["cells"]
-    own_rows = [row["name"] for row in bank.get("spec", [])]
+    own = {cell: [row["name"] for row in config.get("spec", [])]
+           for config in blocks for cell in config["library"]["cells"]}
     lines = []
     for block in library["cells"]:
         if block in drawn:
@@ -334,23 +336,24 @@ def views_table(mixer, bank, netlists, run):
         else:
             view = "schematic"
             source = library["schematic"].format(cell=block)
-        own = ""
-        if block in own_cells:
-            labels = {netlists.get(name) for name in own_rows}
+        text = ""
+        if block in own:
+            labels = {netlists.get(name) for name in own[block]}
             if None in labels:
                 raise SystemExit(f"values.csv has no row of {block}'s own configuration")
             if block in drawn and labels != {"layout"}:
                 raise SystemExit(f"{block} is drawn, but its own rows ran on {', '.join(sorted(labels))}")
-            own = f"{', '.join(own_rows)} on the {' and '.join(sorted(labels))}"
-        lines.append([f"``{block}``", view, source, own])
+            names = [name.split(":")[-1] for name in own[block]]
+            text = f"{', '.join(names)} on the {' and '.join(sorted(labels))}"
+        lines.append([f"``{block}``", view, source, text])
     return simple_table(["Block", "View", "Source", "Rows on the block alone"], lines, f"Views, {run}")
 
 
-def integration(spec, mixer, bank, rows, values, netlists, run):
+def integration(spec, mixer, blocks, rows, values, netlists, run):
     lines = [".. Generated by scripts/datasheet.py; do not edit.", ""]
     for part in (capture_table(rows, values, run), input_load_table(spec, run),
                  rf_input_table(spec, rows, values, run), corner_table(spec, mixer, rows, values, run),
-                 views_table(mixer, bank, netlists, run)):
+                 views_table(mixer, blocks, netlists, run)):
         lines += part + [""]
     return lines
 
@@ -460,7 +463,8 @@ def plot_corners(values, png):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--values", required=True, help="spec/values.csv of a signoff run of signoff/mixer.toml")
-    parser.add_argument("--bank-values", required=True, help="spec/values.csv of signoff/bank.toml")
+    parser.add_argument("--block", action="append", required=True, metavar="NAME=VALUES",
+                        help="a drawn block's own configuration signoff/NAME.toml and the spec/values.csv of its run")
     parser.add_argument("--run", required=True, help="the run that made the values, named in the table")
     args = parser.parse_args(argv)
     if not args.run.strip():
@@ -468,14 +472,26 @@ def main(argv=None):
 
     netlists = {}
     values = load_values(args.values, netlists)
-    values.update(load_values(args.bank_values, netlists))
     mixer = load_config(os.path.join(ROOT, "signoff", "mixer.toml"))
-    bank = load_config(os.path.join(ROOT, "signoff", "bank.toml"))
-    rows = mixer.get("spec", []) + bank.get("spec", [])
+    rows = list(mixer.get("spec", []))
+    blocks = []
+    for item in args.block:
+        name, _, path = item.partition("=")
+        if not path:
+            parser.error(f"--block {item}: give NAME=VALUES")
+        config = load_config(os.path.join(ROOT, "signoff", f"{name}.toml"))
+        # A block's own rows may share a name with a mixer row, so they are kept under the configuration's
+        own_netlists = {}
+        for row, pairs in load_values(path, own_netlists).items():
+            values[f"{name}:{row}"] = pairs
+            netlists[f"{name}:{row}"] = own_netlists[row]
+        config["spec"] = [dict(row, name=f"{name}:{row['name']}") for row in config.get("spec", [])]
+        rows += config["spec"]
+        blocks.append(config)
     lines = [".. Generated by scripts/datasheet.py; do not edit.", "",
              f"Figures of {args.run}.", ""] + table(rows, values)
     spec = os.path.dirname(os.path.abspath(args.values))
-    sheet = integration(spec, mixer, bank, rows, values, netlists, args.run)
+    sheet = integration(spec, mixer, blocks, rows, values, netlists, args.run)
     with open(os.path.join(ROOT, "doc", "datasheet_results.rst"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
     with open(os.path.join(ROOT, "doc", "datasheet_integration.rst"), "w") as handle:

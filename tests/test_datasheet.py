@@ -253,12 +253,12 @@ def test_input_load_table_with_a_garbled_log_fails(tmp_path):
 
 MIXER = {"library": {"cells": ["mixer_gm", "mixer_bank"], "schematic": "spice/{cell}.spice"},
          "cell": [{"name": "mixer_bank", "layout": "build/gds/mixer_bank.gds"}]}
-BANK = {"library": {"cells": ["mixer_bank"]},
-        "spec": [{"name": "bank_rejection"}, {"name": "cr_spread"}]}
+BANK = [{"library": {"cells": ["mixer_bank"]},
+         "spec": [{"name": "bank:bank_rejection"}, {"name": "bank:cr_spread"}]}]
 
 
 def test_views_from_the_layout_keys_and_the_netlist_column():
-    netlists = {"bank_rejection": "layout", "cr_spread": "layout", "function": "schematic"}
+    netlists = {"bank:bank_rejection": "layout", "bank:cr_spread": "layout", "function": "schematic"}
     text = "\n".join(datasheet.views_table(MIXER, BANK, netlists, "run X"))
     bank = next(line for line in text.splitlines() if "mixer_bank" in line)
     gm = next(line for line in text.splitlines() if "mixer_gm" in line)
@@ -269,18 +269,18 @@ def test_views_from_the_layout_keys_and_the_netlist_column():
 
 def test_views_with_resistance_extracted():
     mixer = dict(MIXER, cell=[{"name": "mixer_bank", "layout": "build/gds/mixer_bank.gds", "parasitics": "rc"}])
-    text = "\n".join(datasheet.views_table(mixer, BANK, {"bank_rejection": "layout", "cr_spread": "layout"}, "X"))
+    text = "\n".join(datasheet.views_table(mixer, BANK, {"bank:bank_rejection": "layout", "bank:cr_spread": "layout"}, "X"))
     assert "resistance and capacitance" in text
 
 
 def test_drawn_block_whose_own_rows_ran_on_the_schematic_fails():
     with pytest.raises(SystemExit, match="drawn"):
-        datasheet.views_table(MIXER, BANK, {"bank_rejection": "schematic", "cr_spread": "layout"}, "X")
+        datasheet.views_table(MIXER, BANK, {"bank:bank_rejection": "schematic", "bank:cr_spread": "layout"}, "X")
 
 
 def test_views_without_the_block_rows_fail():
     with pytest.raises(SystemExit, match="no row"):
-        datasheet.views_table(MIXER, BANK, {"bank_rejection": "layout"}, "X")
+        datasheet.views_table(MIXER, BANK, {"bank:bank_rejection": "layout"}, "X")
 
 
 def test_values_with_a_garbled_line_fail(tmp_path):
