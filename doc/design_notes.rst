@@ -309,6 +309,30 @@ Design failures
     239 to 126 s. On the schematic (``signoff sim signoff/mixer.toml linearity``) the IIP3 moved from
     +3.12 to +3.16 dBm at tt and from +1.05 to +1.11 dBm at ff_hot, and the slope stayed at 3.08 and
     3.25, since it uses no gain.
+37. **Transconductor leakage on the drawn block.** With the benches' old 25 fF route to the bank, the
+    extracted transconductor read 165.5 fF of C_leak at 470 MHz and ff_hot (``gm_block``, against
+    160 fF) and 150.3 fF at 770 MHz, against 145.5 and 132.0 fF on the schematic. The drawing adds
+    about 27 fF on the output: ``drain`` carries 17.2 fF to ``vss`` (about 10 fF of it Cc's bottom
+    plate) and 13 fF to ``mid_p`` and ``mid_n`` from the cascodes' finger strips. Cutting that coupling
+    (the drain fingers on li) lowered ro as much as it saved and moved the figure only to 165.0 fF.
+    Swapping Cc's plates, cascodes at L = 0.35 um, Cc at 18 um and the input nfet at L = 0.2 um were
+    tried on edited copies of the extracted netlist (165 to 151 fF), and the last, drawn with Rf landing
+    straight on Cc's bottom plate, gave 150.6 fF but cost the Rf loop 5.5 degrees of phase margin at
+    ss_cold. None of them was kept. The floorplan then measured the route itself: the transconductor
+    sits with ``out`` level with the bank's ``tap`` entry, 12.9 um of met3 and 1.4 fF instead of the
+    25 fF that the plan had estimated for 150 um, and the extracted block reads 141.9 fF at ff_hot
+    (``signoff sim signoff/mixer.toml gm_block --corner ff_hot``, commit 03a1d1e).
+38. **Resistor widths of the vcm reference.** RREP and RX were 1 um wide, a width that Magic does not
+    extract as a kit device (only 0.35, 0.69, 1.41, 2.85 and 5.73 um). They became 0.69 x 110.04 and
+    1.41 x 34.29 um at the same resistance, and the divider became ten and two series units of
+    1.41 x 8.79 um, whose ratio is exactly 1/6, 0.4% above the old one (``vcm`` 0.3504 V at tt as
+    before).
+39. **Reset residual on the drawn reference.** The residual of ``vcm_reset`` rose from 0.25 to
+    1.21 mV at ss_cold on the extracted block (0.41 to 0.97 mV at tt, 0.35 to 0.54 mV at ff_hot). Adding
+    the extracted parasitics to the schematic one group at a time put most of it on ``pgate``: Cc's
+    bottom plate over the substrate and Magic's top-plate count add 112 fF there, which trims the
+    coupling that turns on the class-AB pull-up (0.56 mV alone). The coupling of ``vcm`` into ``gate``
+    and ``shunt`` gives most of the rest. At under half of the 3 mV budget, the block was not resized.
 
 Bank layout
 -----------
@@ -335,8 +359,8 @@ junctions, about 2210 fF each) spread by 0.07 to 0.08% over the corners (``bank_
 One extraction with resistance (``parasitics = "rc"`` on a scratch copy of the bank's configuration,
 tt) gave 30.77 dB of rejection from ``bank_alias`` against 31.06 dB with capacitance only, and the same
 0.078% spread. The extraction itself took about 5 s more, but one ``bank_alias`` transient took about
-16 minutes against 45 s, so the bank's configuration stays at capacitance only. S_lo and S_lob swap all of it every LO cycle, so the gm block bench now adds it
-to the 25 fF route from the transconductor. Magic also counts the met4 top plate of every MIM unit
+16 minutes against 45 s, so the bank's configuration stays at capacitance only. S_lo and S_lob swap all of it every LO cycle, so the gm block bench adds it
+to the route from the transconductor (Floorplan). Magic also counts the met4 top plate of every MIM unit
 against its met3 bottom plate, straight through the capacitor, at about 84 aF/um2, although the MIM
 model already holds that capacitance. One unit on its own read 21.6 fF from top to bottom plate with a
 full met4 plate and 0.87 fF with a 2 um pad. That adds about 4.4% to every unit (about 605 fF on
@@ -345,6 +369,64 @@ full met4 plate and 0.87 fF with a 2 um pad. That adds about 4.4% to every unit 
 the schematic at tt (51.7 against 55.9 mV, ``signoff run signoff/bank.toml`` and ``signoff sim
 signoff/bank.toml bank_alias --schematic``). We draw the usual full top plate and leave the extraction
 as it is.
+
+Drawn analog core
+-----------------
+
+Each analog block has its own short klayout.db script in ``layout/``, beside the bank's, and its own
+configuration of kind analog in ``signoff/`` with one row on the block alone. ``layout/sky130.py``
+holds the kit's layer numbers and via stacks that the four scripts share. The mixer's configuration
+gives every block its layout key, so every mixer bench simulates the whole analog core extracted
+(capacitance only, as the bank's RC run above suggests).
+
+``mixer_gm`` (about 181 by 71 um) has the nfet row below a channel of met3 tracks and the pfet row above
+it. The nfets reach the tracks on met2 and the pfets on met4, so the risers never cross. The input pair
+and the cascodes are multi-finger with a dummy at each end of the group, and each device that copies
+another (the replica stack, the mirrors of the pfet input and of the reference) sits beside it with the
+same finger, length and orientation. Rf is one row of thirteen equal 0.35 x 109.5 um segments, a dummy
+at each end, XRBIASP, then the ten of Rf, entering and leaving on the east side so that ``drain`` stays
+short. Cin and Cinp share one bottom plate on ``in``, and Cc has its top plate on ``out``, whose pin is
+at the bottom of the east edge. The extraction carries 34.7 fF of bottom plate on ``in`` and about
+10 fF on ``drain``, which replaced the stand-ins that the benches had.
+
+``mixer_lo_driver`` (about 27 by 59 um) stacks one capture-slice cell eight times, each mirrored onto
+the next so that they share rails. The four capture clocks run on met2 through all eight slices, and
+each integrate line runs straight on met3 from its west pin through its slice to its east pin, so the
+eight have the same length. The front end is two rows mirrored about a shared ``vss`` rail: the NOR
+halves, the pre-drivers, the output stages and the first capture-clock inverters of the lo side are the
+mirror image of the lob side, and ``lo`` and ``lob`` run on met4 to the east edge with equal lengths.
+Only the NOR cross-coupling cannot be mirrored, since both wires cross the axis, and its two wires
+differ by 1.2 um of met1.
+
+``mixer_vcm`` (about 192 by 193 um) has its 18 decoupling units in three columns of six along the west
+edge, their bottom plates one ``vss`` sheet and their top plates joined on met4, with the ``vcm`` pin on a
+met4 strap in the middle of the array. The divider is one row of twelve equal units with a dummy at each
+end, ordered so that both legs are centred on the row, and XMREP sits beside XMF in the nfet row.
+
+Floorplan
+---------
+
+``scripts/floorplan.py`` places the four drawn GDS (and the sequencer as the flow's 50 by 50 um die, not
+drawn) and measures the routes between them from their pin labels, as Manhattan paths costed with the
+area, perimeter and sidewall capacitance of their metal in the kit's Magic technology file. It writes
+``spice/mixer_wires.spice`` (each route as a capacitor to ``vss``, and again as a ``wire_NET``
+parameter for the block benches) and ``doc/floorplan.png``; ``make`` regenerates both from the GDS.
+
+.. figure:: floorplan.png
+   :width: 90%
+
+   The analog core as placed by ``scripts/floorplan.py``, with the routes between the blocks.
+
+The transconductor sits west of the bank with ``out`` level with the ``tap`` entry (12.9 um of met3,
+1.4 fF), since every fF on ``tap`` counts in C_leak. The LO driver sits below it, turned so that ``lo``
+and ``lob`` leave its top next to the bank's control entries (19.9 and 17.6 um), and the S_int lines
+take 13 to 69 um. The sequencer sits below the driver. The bank's ``vcm`` entry is on its west edge 9 um
+above ``tap``, where the transconductor is, so the reference sits below the transconductor and west of
+the driver, and ``vcm`` reaches the bank through 174 um of met3 (about 21 fF). The decoupling is
+therefore not at the bank's entry, as the plan asks: the route adds about 2.7 ohm, which the
+capacitance-only wire loads leave out, against the bank's own ``vcm`` bus of about 16 ohm from end to
+end. Moving the bank's ``vcm`` entry, or giving the reference a pin at the corner of its decoupling,
+would bring it there.
 
 Sequencer layout
 ----------------

@@ -26,23 +26,33 @@ gates are AC-coupled to `rf_in`, so both devices carry the signal.
 
 | Block | File | Contents |
 |---|---|---|
-| `mixer_gm` | spice/mixer_gm.spice | cascoded complementary inverter, low-Vt input pair, Rf self-bias of the nfet, pfet from a current reference, Cin, Cc |
-| `mixer_lo_driver` | spice/mixer_lo_driver.spice | non-overlapping lo/lob chains, and eight master-slave stages that capture the integrate lines on the falling edge of lo |
+| `mixer_gm` | spice/mixer_gm.spice, layout/mixer_gm.py | cascoded complementary inverter, low-Vt input pair, Rf self-bias of the nfet, pfet from a current reference, Cin, Cc |
+| `mixer_lo_driver` | spice/mixer_lo_driver.spice, layout/mixer_lo_driver.py | non-overlapping lo/lob chains, and eight master-slave stages that capture the integrate lines on the falling edge of lo |
 | `mixer_bank` | spice/mixer_bank.spice, layout/mixer_bank.py | S_lo, S_lob, S_int, S_dump, S_rst, Ch = 7 Cr, 8 Cr of 2 pF, Cb = 4 Cr; drawn as a common-centroid MIM array |
-| `mixer_vcm` | spice/mixer_vcm.spice | poly divider, flipped voltage follower with a class-AB pull-up, decoupling |
+| `mixer_vcm` | spice/mixer_vcm.spice, layout/mixer_vcm.py | poly divider, flipped voltage follower with a class-AB pull-up, decoupling |
 | `mixer_sequencer` | rtl/mixer_sequencer.sv, flow/ | rotation sequencer, synthesised onto sky130_fd_sc_hd by the build, and placed and routed by the OpenROAD flow |
-| `mixer` | spice/mixer.spice | top level, with the estimated wire loads between the blocks in spice/mixer_wires.spice |
+| `mixer` | spice/mixer.spice | top level, with the wire loads between the blocks in spice/mixer_wires.spice, measured by scripts/floorplan.py |
 | `mixer_model` | model/mixer_model.sv | real-number model of the transconductor and the bank, for Icarus |
 
 The top-level ports are `rf_in lo_in clk8 rst_n out vdd vss`. `clk8` is LO/8 (at most 96.25 MHz) and
 rises 0.15 to 0.25 ns ahead of a rising edge of `lo_in`.
 
-The bank is drawn by `layout/mixer_bank.py`, a short klayout.db script that the build runs into
-build/gds/. The 76 MIM units sit in a 10 by 8 core inside a ring of dummies, mirrored about both axes so
-that every Cr has one unit in each quadrant, with a spine of switches across the middle. The bank is
-about 302 by 269 um.
+Every analog block is drawn by a short klayout.db script of its own in layout/, which the build runs
+into build/gds/. The bank's 76 MIM units sit in a 10 by 8 core inside a ring of dummies, mirrored about
+both axes so that every Cr has one unit in each quadrant, with a spine of switches across the middle
+(about 302 by 269 um). The transconductor has its nfet and pfet rows facing each other across a channel
+of met3 tracks, with Rf as one row of equal poly segments and Cin, Cinp and Cc as MIM (about 181 by
+71 um). The LO driver stacks its eight capture slices, each integrate line straight through its own
+slice, beside a front end whose lo and lob halves are mirror images (about 27 by 59 um). The vcm
+reference has its decoupling along one edge and its divider as twelve equal segments (about 192 by
+193 um). `scripts/floorplan.py` places them beside the bank and measures the routes between them, which
+stay wire loads until a top level is drawn.
 
-![Drawn bank](doc/mixer_bank_layout.png)
+| Bank | Transconductor | LO driver | vcm reference |
+|---|---|---|---|
+| ![Drawn bank](doc/mixer_bank_layout.png) | ![Drawn transconductor](doc/mixer_gm_layout.png) | ![Drawn LO driver](doc/mixer_lo_driver_layout.png) | ![Drawn vcm reference](doc/mixer_vcm_layout.png) |
+
+![Floorplan of the analog core](doc/floorplan.png)
 
 ## Results
 
@@ -123,8 +133,9 @@ make records    # long records into records/: the filter response and the blocke
 make datasheet RUN="..."   # the datasheet's table and plots, from a finished sign-off run in build/signoff and records/
 ```
 
-`.ci/run` installs what it uses, builds everything from source (the sequencer netlist and the bank's
-GDS), runs `make test`, then `signoff run` on signoff/bank.toml and signoff/mixer.toml, and prints the
+`.ci/run` installs what it uses, builds everything from source (the sequencer netlist, every block's
+GDS and the wire loads of the floorplan), runs `make test`, then `signoff run` on every configuration in
+signoff/ side by side (the mixer and the four drawn blocks, each on its own), and prints the
 pending list, its wall time, the core count and the CPU-minutes of each bench and check (sampled each
 second by scripts/cpu_by_bench.py, so a little low).
 While designing, run one bench at one corner, for example
@@ -134,7 +145,7 @@ While designing, run one bench at one corner, for example
 |---|---|
 | spice/ | one hand-written subcircuit a block, the top level and its wire loads |
 | rtl/, tb/ | the sequencer's SystemVerilog and its Icarus testbenches |
-| layout/ | the bank's klayout.db script and the picture of it |
+| layout/ | one klayout.db script a block, the kit's layers and vias that they share, and the PNG renderer |
 | flow/ | the sequencer's OpenROAD flow, its constraints and the parser of its figures |
 | benches/ | the ngspice decks, one a bench, and the fixtures that they share |
 | measure/ | the read-out of the tone records and the command benches (tones, model, noise), with their way of running a deck under signoff |
@@ -142,7 +153,7 @@ While designing, run one bench at one corner, for example
 | records/ | the long records, the configuration and script that make them |
 | crossings/ | the crossing corners: configuration, script and results |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| scripts/ | build and report scripts: synthesis, netlist writer, datasheet, CPU accounting |
+| scripts/ | build and report scripts: synthesis, netlist writer, floorplan, datasheet, CPU accounting |
 | tests/ | the tests, the planted faults (tests/faults) and the test inputs (tests/cases) |
 | doc/ | datasheet, design notes, design review and plots |
 
