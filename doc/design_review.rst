@@ -193,7 +193,9 @@ outer corners, synthetic records read at the wrong rate and the bank's extractio
      - ``capture`` (the sequencer's cells into the LO driver, one rotation a run) at every corner
        with the ``clk8`` lead at 0.15 and 0.25 ns at 770 MHz, and at 470 and 667 MHz where the margins
        are least: rows ``capture_setup``, ``capture_hold``, ``sint_after_open``,
-       ``sint_before_close``, ``capture_setup_low_rate`` and ``capture_hold_low_rate``. The planted
+       ``sint_before_close``, ``capture_setup_low_rate`` and ``capture_hold_low_rate``, all on the
+       drawn LO driver extracted, with the lines loaded by the floorplan's routes and the drawn bank's
+       wiring. ``lo_gap`` holds the extracted driver alone (signoff/lo_driver.toml). The planted
        fault ``capture_clocks_swapped`` (master and slave clocks from the wrong phases) fails
        ``sint_after_open``.
    * - 14
@@ -206,8 +208,10 @@ outer corners, synthetic records read at the wrong rate and the bank's extractio
        0.64 mA, and the 32 pF of decoupling is placed at the bank's ``vcm`` entry. Residual 0.24 to
        0.40 mV over the corners.
      - ``vcm_reset`` resets four Cr from ``vcm`` - 0.25 V and from ``vcm`` + 0.25 V at every corner
-       (row ``vcm_reset``, at most 3 mV); ``vcm_impedance``, ``stability`` and ``startup`` still hold
-       the reference.
+       (row ``vcm_reset``, at most 3 mV), on the drawn reference extracted, both in the mixer's
+       configuration and alone (signoff/vcm.toml); ``vcm_impedance``, ``stability`` and ``startup``
+       still hold the reference. The decoupling is 174 um of route from the bank's entry in the
+       floorplan (design notes, Floorplan).
    * - 15
      - major
      - Rejection was held at typical only, with mismatch, and the analog-core fixture drove its lines
