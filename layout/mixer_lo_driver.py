@@ -191,10 +191,10 @@ layout = sheet.layout
 # integrate line on the west to S_int on the east. Four clock lines cross every slice on met2,
 # and the slices are stacked, each mirrored onto the next, so they share their rails.
 SLICE = Row(1.5, 2.5, 3)
-SLICE_WIDTH = 13.64
+SLICE_WIDTH = 14.08
 SLICE_PITCH = SLICE.vdd
 CLOCK_X = {"ckm": 1.9, "ckmb": 5.1, "cks": 7.785, "cksb": 9.64}
-POWER_X = {"vss": (0.3, 12.44), "vdd": (0.9, 13.14)}
+POWER_X = {"vss": (0.3, 12.88), "vdd": (0.9, 13.58)}
 LINE_Y = SLICE.track[2]
 
 slice_cell = layout.create_cell("mixer_lo_driver_slice")
@@ -245,9 +245,9 @@ pen.met1(g_tg, CLOCK_X["ckmb"], t2)
 pen.via1(CLOCK_X["ckmb"], t2)
 
 # Master inverter
-(s_mi, s_mn), (g_mi,) = pen.device(5.7, 1.0, 2.0)
-pen.to_rail(s_mi, "n", 1.0)
-pen.to_rail(s_mi, "p", 2.0)
+(s_mi, s_mn), (g_mi,) = pen.device(5.7, 1.5, 2.5)
+pen.to_rail(s_mi, "n", 1.5)
+pen.to_rail(s_mi, "p", 2.5)
 pen.through_gate(g_mi, 3)
 pen.met1(s_m, g_mi, t3)
 pen.via1(s_m, t3)
@@ -257,7 +257,7 @@ pen.box("poly", g_kmn - 0.075, SLICE.n_top, g_kmn + 0.075, SLICE.p_bottom)
 pen.gate_contact(g_kmn, t2)
 pen.li(g_kmn, t1, g_kmn, t2)
 pen.mcon(g_kmn, t1)
-pen.strap(s_mn, 1.0, 2.0)
+pen.strap(s_mn, 1.5, 2.5)
 pen.met1(g_kmn, s_mn, t1)
 pen.via1(s_mn, t1)
 
@@ -265,7 +265,7 @@ pen.via1(s_mn, t1)
 # Its outer drains join in li above the diffusion, over the qn strip between them.
 (s_mn2, s_qn), (g_st,) = pen.island("n", 6.7, 1.5, 1)
 (_, _, s_mn3), (_, g_st2) = pen.island("p", 6.7, 1.5, 2)
-pen.bridge(s_mn, s_mn2, "n", 1.0)
+pen.bridge(s_mn, s_mn2, "n", 1.5)
 pen.bridge(s_mn, s_mn2, "p", 1.5)
 mn_join = SLICE.p_bottom + 2.0
 pen.li(s_mn2, SLICE.p_bottom + 1.4, s_mn2, mn_join)
@@ -305,10 +305,11 @@ pen.mcon(CLOCK_X["cksb"], t1)
 pen.met1(g_st, CLOCK_X["cksb"], t1)
 pen.via1(CLOCK_X["cksb"], t1)
 
-# Output stage, three fingers joined across the channel
-sd_out, g_out = pen.device(10.04, 1.5, 2.5, gates=3)
+# Output stage, four fingers joined across the channel
+# The nfet fingers are cut to 1.15 um, so that only the pfet grows for the slow rising S_int edge.
+sd_out, g_out = pen.device(10.04, 1.15, 2.5, gates=4)
 for x in sd_out[0::2]:
-    pen.to_rail(x, "n", 1.5)
+    pen.to_rail(x, "n", 1.15)
     pen.to_rail(x, "p", 2.5)
 for x in g_out:
     pen.box("poly", x - 0.075, SLICE.n_top, x + 0.075, SLICE.p_bottom)
@@ -323,19 +324,19 @@ pen.box("poly", g_ksa - 0.075, SLICE.n_top, g_ksa + 0.075, SLICE.p_bottom)
 pen.gate_contact(g_ksa, t2)
 pen.mcon(g_ksa, t2)
 for x in sd_out[1::2]:
-    pen.strap(x, 1.5, 2.5)
+    pen.strap(x, 1.15, 2.5)
     pen.via1(x, t2)
-pen.met1(g_ksa, sd_out[-1], t2)
-pen.via2(sd_out[-1], LINE_Y)
-pen.box("met3", sd_out[-1], LINE_Y - 0.2, SLICE_WIDTH, LINE_Y + 0.2)
-pen.npc(2.2, 11.94)
+pen.met1(g_ksa, sd_out[-2], t2)
+pen.via2(sd_out[-2], LINE_Y)
+pen.box("met3", sd_out[-2], LINE_Y - 0.2, SLICE_WIDTH, LINE_Y + 0.2)
+pen.npc(2.2, 12.38)
 
 # LO front end
 # Two rows mirrored about their shared vss rail at AXIS: the x side (NOR half, xb, lo, ckmd and the
 # master clocks) below, the y side above. The front end sits on the third slice rail, so that the
 # lo and lob wires to their pins at the bottom of the east edge stay short.
-# The p band is about 1 um taller than the output pfet needs, which puts the front end's vdd rails
-# clear of the slices' vss rails where both reach the supply straps.
+# The p band of 8.05 um puts the front end's vdd rails clear of the slices' vss rails where both reach
+# the supply straps, and holds the 8 um output pfet fingers.
 FRONT = Row(3.0, 8.05, 5)
 SLICE_X = 13.0
 SLICES = 8
@@ -414,11 +415,11 @@ def front_row(side):
     pen.mcon(g_cross, t[5])
 
     # Pre-driver, its output on t3
-    (s_vss, s_pre), (g_pre,) = pen.device(5.1, 2.0, 4.0)
-    pen.to_rail(s_vss, "n", 2.0)
-    pen.to_rail(s_vss, "p", 4.0)
+    (s_vss, s_pre), (g_pre,) = pen.device(5.1, 3.0, 6.0)
+    pen.to_rail(s_vss, "n", 3.0)
+    pen.to_rail(s_vss, "p", 6.0)
     pen.through_gate(g_pre, 2)
-    pen.strap(s_pre, 2.0, 4.0)
+    pen.strap(s_pre, 3.0, 6.0)
     pen.label("met2", side + "b", s_pre, FRONT.t0)
     pen.met1(s_x2, CROSS_X[side], t[2])
     pen.via1(s_x2, t[2])
@@ -433,32 +434,32 @@ def front_row(side):
     pen.met1(g_cross, CROSS_X[other], t[5])
 
     # Output stage, two fingers
-    (s_vss1, s_out, s_vss2), (g_o1, g_o2) = pen.device(7.5, 3.0, 7.0, gates=2)
+    (s_vss1, s_out, s_vss2), (g_o1, g_o2) = pen.device(7.5, 3.0, 8.0, gates=2)
     for x in (s_vss1, s_vss2):
         pen.to_rail(x, "n", 3.0)
-        pen.to_rail(x, "p", 7.0)
+        pen.to_rail(x, "p", 8.0)
     for x in (g_o1, g_o2):
         pen.box("poly", x - 0.075, FRONT.n_top, x + 0.075, FRONT.p_bottom)
     pen.box("poly", g_o1 - 0.075, t[3] - 0.165, g_o2 + 0.075, t[3] + 0.165)
     pen.gate_contact(s_out, t[3])
     pen.mcon(s_out, t[3])
-    pen.strap(s_out, 3.0, 7.0, low=OUT_Y)
+    pen.strap(s_out, 3.0, 8.0, low=OUT_Y)
     pen.via2(s_out, OUT_Y)
     pen.via3(s_out, OUT_Y)
 
     # First capture-clock inverter
     names = ["ckmb", "ckm"] if side == "x" else ["cksb", "cks"]
-    (s_vss, s_d), (g_d,) = pen.device(9.0, 1.0, 2.0)
-    pen.to_rail(s_vss, "n", 1.0)
-    pen.to_rail(s_vss, "p", 2.0)
+    (s_vss, s_d), (g_d,) = pen.device(9.0, 3.0, 6.0)
+    pen.to_rail(s_vss, "n", 3.0)
+    pen.to_rail(s_vss, "p", 6.0)
     pen.through_gate(g_d, 3)
-    pen.strap(s_d, 1.0, 2.0)
+    pen.strap(s_d, 3.0, 6.0)
     pen.label("met2", names[0][:3] + "d", s_d, FRONT.t0)
     pen.met1(s_pre, g_d, t[3])
     pen.via1(s_pre, t[3])
 
     # Second and third capture-clock inverters, master or slave
-    sizes = [(3.0, 6.0), (2.5, 5.0)] if side == "x" else [(3.0, 6.0), (3.0, 6.0)]
+    sizes = [(3.0, 6.0), (2.5, 5.0)] if side == "x" else [(3.0, 8.0), (3.0, 8.0)]
     (s_vss, s_b), (g_b,) = pen.device(10.0, *sizes[0])
     pen.to_rail(s_vss, "n", sizes[0][0])
     pen.to_rail(s_vss, "p", sizes[0][1])
