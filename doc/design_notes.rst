@@ -333,6 +333,31 @@ Design failures
     bottom plate over the substrate and Magic's top-plate count add 112 fF there, which trims the
     coupling that turns on the class-AB pull-up (0.56 mV alone). The coupling of ``vcm`` into ``gate``
     and ``shunt`` gives most of the rest. At under half of the 3 mV budget, the block was not resized.
+40. **Capture clocks loaded by the drawn lines.** The drawn driver runs each of ``ckm``, ``ckmb``,
+    ``cks`` and ``cksb`` through the eight stacked slices on about 58 um of met2 (19 to 25 fF each, and
+    4 to 5 fF between complementary lines). With the schematic's clock drivers the extracted ``cks``
+    rose 0.74 ns after ``lo_in`` fell at ss_cold, the master clocked a cycle late and ``capture`` gave a
+    setup margin of -0.69 ns and ``sint_before_close`` of -0.009 ns (770 MHz, 0.15 ns lead). Larger
+    second and third clock inverters (3/6, 2.5/5 and 3/6 um) gave 0.636 and 0.087 ns, still short of
+    0.15 ns, and the floorplan's heavier S_int routes then took it to 0.067 ns. The rising S_int edge
+    took 170 ps from 10 to 90%, because it waits for the slave's nfet, which opens last. Fourteen trials
+    on a scratch copy of the extracted driver led to the sizes now drawn: 3/6 um first clock
+    inverters on both sides, 8 um pfets in the slave's second and third stages, a 1.5/2.5 um master
+    inverter (its pfet charges qn through the slave gate and sets the falling S_int edge) and a
+    four-finger 4.6/10 um output stage in each slice. Over every corner and lead the extracted driver
+    then gave ``sint_before_close`` 0.184 ns and setup 0.580 ns at ss_cold, hold 0.348 ns and
+    ``sint_after_open`` 210 ps at ff_hot (``signoff sim signoff/mixer.toml capture``, with the bench's
+    earlier 35 fF S_int loads).
+41. **lo edges on the drawn driver.** ``lo_edges`` read 79.6 ps at ss_cold with the drawn 2/4 um
+    pre-driver and 14 um output pfet, against 80 ps. 3/6 um and 16 um (two 8 um fingers, which fill
+    the front end's p band) brought it to 71.9 ps with the bench's earlier 20 fF on ``lo``. Changing
+    only the pre-driver's nfet shrank the ss_cold gap from about 99 to 70 ps, so both devices grew.
+42. **Start-up without its device on the extracted transconductor.** The planted fault that leaves
+    XMPSTART out of the schematic alone no longer reached ``startup`` once the benches simulated the
+    layout. With the device also left out of the layout, the extracted block still started within
+    1.5 us at tt and ff_hot, from the coupling of the 1 us supply ramp into the reference, but stayed
+    off at ss_cold, which the fault's run of ``startup`` catches. XMPSTART stays, since a slower ramp
+    gives no such kick.
 
 Bank layout
 -----------
