@@ -96,12 +96,16 @@ third-order one, at two levels, and the noise figure estimate refers the sampled
 its own bench measures. Both read differently from the first release for those reasons (the design
 review, findings 18 and 19).
 
-The bank's configuration also holds the drawn bank to zero DRC errors in the kit's KLayout deck and
-in Magic, and to an LVS match, and its planted fault (a spare unit wired to `hist`) is caught by LVS.
+Each drawn block has its own configuration (signoff/bank.toml, gm.toml, lo_driver.toml, vcm.toml),
+which holds its layout to zero DRC errors in the kit's KLayout deck and in Magic and to an LVS match,
+and one row on the block alone: the bank's rejection and Cr spread, the transconductor's C_leak at
+770 MHz, the LO driver's lo/lob gap and the reference's reset residual. The bank's planted fault (a
+spare unit wired to `hist`) and the LO driver's (`lo` and `lob` crossed at its pins) are caught by LVS.
 The mixer's four planted faults are caught as well: the transconductor without its start-up device
-by `startup`, a Ch unit left out of the bank (schematic and layout alike, so LVS matches) by the
-filter ratio a of `model_blocks`, dump and reset registered on the rising edge of `clk8` by
-`sequencer`, and the capture stages clocked from swapped LO phases by `capture`.
+(schematic and layout) by `startup`, a Ch unit left out of the bank (schematic and layout alike, so LVS
+matches) by the filter ratio a of `model_blocks`, dump and reset registered on the rising edge of
+`clk8` by `sequencer`, and the capture stages clocked from swapped LO phases (schematic and layout) by
+`capture`.
 
 `alias`, `linearity` and the large-signal runs of `tones` use the analog core with the sequencer's
 outputs from sources, which follow the clock-to-output and edges of the sequencer's cells at the
