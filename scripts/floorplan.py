@@ -188,7 +188,8 @@ def main(argv=None):
 
 
 def draw(png, blocks, sequencer_box, routes):
-    import klayout.lay as lay
+    sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "layout"))
+    from render_png import render
 
     layout = db.Layout()
     layout.dbu = 0.001
@@ -214,14 +215,7 @@ def draw(png, blocks, sequencer_box, routes):
     os.makedirs("build", exist_ok=True)
     layout.write(path)
 
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.load_layout(path, 0)
-    view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 900, 700)
+    render(path, png, 900, 700, text=True)
 
 
 if __name__ == "__main__":
