@@ -322,11 +322,12 @@ Design failures
     sits with ``out`` level with the bank's ``tap`` entry, 12.9 um of met3 and 1.4 fF instead of the
     25 fF that the plan had estimated for 150 um, and the extracted block reads 141.9 fF at ff_hot
     (``signoff sim signoff/mixer.toml gm_block --corner ff_hot``, commit 03a1d1e).
-38. **Resistor widths of the vcm reference.** RREP and RX were 1 um wide, a width that Magic does not
-    extract as a kit device (only 0.35, 0.69, 1.41, 2.85 and 5.73 um). They became 0.69 x 110.04 and
-    1.41 x 34.29 um at the same resistance, and the divider became ten and two series units of
+38. **Resistor widths of the vcm reference.** RREP and RX were 1 um wide, none of the kit's fixed
+    resistor widths (0.35, 0.69, 1.41, 2.85 and 5.73 um, which Magic extracts as those cells). They
+    became 0.69 x 110.04 and 1.41 x 34.29 um at the same resistance, and the divider became ten and two series units of
     1.41 x 8.79 um, whose ratio is exactly 1/6, 0.4% above the old one (``vcm`` 0.3504 V at tt as
-    before).
+    before). The transconductor's RREF keeps its 1 um width, which passes both DRC decks and extracts
+    as the generic res_high_po.
 39. **Reset residual on the drawn reference.** The residual of ``vcm_reset`` rose from 0.25 to
     1.21 mV at ss_cold on the extracted block (0.41 to 0.97 mV at tt, 0.35 to 0.54 mV at ff_hot). Adding
     the extracted parasitics to the schematic one group at a time put most of it on ``pgate``: Cc's
