@@ -101,10 +101,11 @@ The conditions are those of the specification. The input is driven from a 50 ohm
 loaded with 100 fF of MIM. Gains are in dB from the available voltage of the source to the tone at
 ``out``. Drops are the small-signal gain less the gain under test. The corners are tt (1.8 V, 27 C),
 ss_cold (slow devices, 1.62 V, -40 C, passives high) and ff_hot (fast devices, 1.98 V, 85 C, passives
-low), with a 770 MHz LO unless a row says otherwise. No row uses trim. The bank is simulated from its
-drawn layout, extracted (capacitance only), wherever it takes part, and every other block from its
-schematic with junction areas and estimated wire loads. The model row compares the real-number
-model with the transistors at each corner.
+low), with a 770 MHz LO unless a row says otherwise. No row uses trim. Every analog block (the
+bank, the transconductor, the LO driver and the vcm reference) is simulated from its drawn layout,
+extracted (capacitance only), wherever it takes part, with the routes between the blocks as wire
+loads measured on the floorplan. The sequencer is simulated as the transistors of its standard cells.
+The model row compares the real-number model with the transistors at each corner.
 
 .. include:: datasheet_results.rst
 
@@ -159,7 +160,8 @@ Liberty gives for the eleven clock pins on ``clk8``.
 ``rf_in`` sees two 2 pF coupling capacitors, to the nfet and the pfet gates of the transconductor, so
 it needs no DC level from outside and looks like a parallel R and C. The third table gives them with
 the transconductor at its operating point and its output into S_lo, Ch and one Cr, as while S_lo
-conducts, and with 18 fF for the bottom plate of each coupling capacitor on ``rf_in``. The bare input
+conducts, with the bottom plates of the coupling capacitors on ``rf_in`` as the extraction gives
+them (34.7 fF for the two). The bare input
 reflects almost everything, so in a 50 ohm system the input must be terminated as the benches do.
 S11 with that 50 ohm termination across the input is held by the row ``input_match``. A stage that
 drives ``rf_in`` directly as a voltage, such as the VGLNA planned ahead of the mixer, is loaded by the
@@ -174,23 +176,58 @@ The tt rejection is the worst of the mismatch samples, and the other corners are
 The last table gives the view of each analog block in the mixer's benches, read from the layout keys
 of the configuration, and the rows that a drawn block's own configuration ran on its extracted
 layout. The sequencer is simulated as the transistors of its standard cells from the kit's SPICE, and
-only the flow rows see its routed layout. The routes between the blocks are estimated wire loads.
+only the flow rows see its routed layout. The routes between the blocks are wire loads measured on
+the floorplan below.
 
 .. include:: datasheet_integration.rst
 
 Layout
 ------
 
-The bank is drawn by ``layout/mixer_bank.py`` (klayout.db) as a common-centroid array of 76 MIM units
-of 0.5 pF in a 10 by 8 core, mirrored about both axes so that every Cr has one unit in each quadrant,
-inside a ring of dummies. The switches sit in a spine across the middle, with S_lo and S_lob at its
-left end. The bank is about 302 by 269 um, clean in the kit's KLayout DRC deck and in Magic, and
-matches its schematic in LVS. The sequencer is placed and routed by the stock OpenROAD flow in a
-50 by 50 um block (``make flow``).
+Each analog block is drawn by its own klayout.db script in ``layout/``, is clean in the kit's
+KLayout DRC deck and in Magic, and matches its schematic in LVS (its own configuration in
+``signoff/``). The bank is a common-centroid array of 76 MIM units of 0.5 pF in a 10 by 8 core,
+mirrored about both axes so that every Cr has one unit in each quadrant, inside a ring of dummies,
+with the switches in a spine across the middle and S_lo and S_lob at its left end (about 302 by
+269 um). The transconductor has its nfet and pfet rows facing each other across a channel of met3
+tracks, with interdigitated input and cascode fingers between dummies, Rf as one row of equal poly
+segments and ``out`` at the bottom of its east edge (about 181 by 71 um). The LO driver stacks its
+eight identical capture slices, each integrate line straight through its own slice, beside a front
+end whose lo and lob halves are mirror images (about 27 by 59 um). The vcm reference has its
+decoupling along one edge and its divider as twelve equal segments with dummies (about 192 by
+193 um). The sequencer is placed and routed by the stock OpenROAD flow in a 50 by 50 um block
+(``make flow``).
 
 .. figure:: mixer_bank_layout.png
+   :width: 45%
 
-   The drawn bank (``make layout-picture``, ``layout/render_png.py``), with the kit's layer colours.
+   The drawn bank (``layout/render_png.py``), with the kit's layer colours.
+
+.. figure:: mixer_gm_layout.png
+   :width: 60%
+
+   The drawn transconductor.
+
+.. figure:: mixer_lo_driver_layout.png
+   :width: 25%
+
+   The drawn LO driver.
+
+.. figure:: mixer_vcm_layout.png
+   :width: 45%
+
+   The drawn vcm reference.
+
+``scripts/floorplan.py`` places the drawn blocks beside the bank and measures the routes between
+them, which stay wire loads (``spice/mixer_wires.spice``) until a top level is drawn. The
+transconductor's ``out`` is level with the bank's ``tap`` entry (12.9 um, 1.4 fF), and the LO driver's
+outputs take 13 to 69 um. The vcm reference sits below the transconductor, so its decoupling is
+174 um of met3 from the bank's ``vcm`` entry (about 2.7 ohm, which the wire loads leave out).
+
+.. figure:: floorplan.png
+   :width: 90%
+
+   The analog core as placed by ``scripts/floorplan.py``, with the routes between the blocks.
 
 Real-number model
 -----------------
