@@ -66,9 +66,13 @@ run took 30.0 minutes on 8 cores and 157.5 CPU-minutes in all, over the budget o
 took 44 of them, `tones` 43, `alias` 40 and `capture` 9. The design notes (Run time) say where a
 cheaper linearity record would come from.
 
-The bank is simulated from its drawn layout, extracted (capacitance only), in every bench of the
-mixer that uses it and in its own bench. The transconductor, the LO driver, the vcm reference and
-the sequencer's standard cells are simulated from their schematics. Corners are tt (1.8 V, 27 C),
+In that run the bank was simulated from its drawn layout, extracted (capacitance only), and the
+transconductor, the LO driver, the vcm reference and the sequencer's standard cells from their
+schematics, so the table below is of the schematic blocks. The present configuration simulates every
+analog block from its drawn layout. Its one CI run so far, of commit 9a028bd, ended in SIGNOFF PASS on
+the four block configurations and SIGNOFF FAIL on the mixer: 41 of 42 rows were met, and `im3_slope`
+read 3.60 at ff_hot against 2.7 to 3.3 (now on the pending list). It took 44.6 minutes on 8 cores and
+268 CPU-minutes, over the budget of 30 minutes and 150. Corners are tt (1.8 V, 27 C),
 ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low).
 
 | Row | Limit | tt | ss_cold | ff_hot |
