@@ -105,7 +105,10 @@ low), with a 770 MHz LO unless a row says otherwise. No row uses trim. Every ana
 bank, the transconductor, the LO driver and the vcm reference) is simulated from its drawn layout,
 extracted (capacitance only), wherever it takes part, with the routes between the blocks as wire
 loads measured on the floorplan. The sequencer is simulated as the transistors of its standard cells.
-The model row compares the real-number model with the transistors at each corner.
+The model row compares the real-number model with the transistors at each corner. The tables that
+follow are still those of the CI run of commit e3ff6c7, in which only the bank was drawn and the other
+blocks ran from their schematics; the first CI run with every block drawn (commit 9a028bd) missed the
+row ``im3_slope`` at ff_hot and is not tabulated.
 
 .. include:: datasheet_results.rst
 
