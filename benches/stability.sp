@@ -1,10 +1,11 @@
 Loop gain of the transconductor, its bias and the vcm follower
 
-* A bench can't insert a break source inside a cell, so we split each loop at one node and
-* measure the two halves on two copies, each driven through 1 F. That keeps the DC loop closed
-* and every load real, and T = -(forward gain) x (feedback factor). A Tian double injection on
-* an edited copy of each cell agreed within 0.5 deg for the transconductor and read 2 deg
-* lower than this split for the vcm follower.
+* A deck can't put a break source inside a cell, so we split most loops at one node and measure
+* the two halves on two copies, each driven through 1 F. That keeps the DC loop closed and every
+* load real, and T = -(forward gain) x (feedback factor). A Tian double injection on an edited copy
+* of each cell agreed within 0.5 deg for the transconductor and read 2 deg lower than this split for
+* the vcm follower. The current reference has two loops through one gate, which no split of two
+* nodes separates, so measure/stability_bench.py runs this deck with that gate on a port of its own.
 
 Vdd vdd 0 {vdd}
 Vdrive drive 0 dc 0 ac 1
@@ -51,26 +52,28 @@ XSLO_bfw tap_bfw vdd vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9
 XSLOB_bfw tap_bfw 0 vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
 Cdrive_bfw xgm_bfw.trip drive 1
 
-* Reference loop, split at ref_g and ref_p. XMNREFF and XMNREFS close a negative loop at ref_g
-* that this pair leaves whole, and what crosses the pair is the positive path through the
-* XMPREF/XMPREFM mirror, which must stay below unity gain.
-Vsrc_rfb src_rfb 0 0
-Rsrc_rfb src_rfb in_rfb 50
-Rterm_rfb in_rfb 0 50
-Xgm_rfb in_rfb tap_rfb vdd 0 mixer_gm
-Ctap_rfb tap_rfb 0 {wire_tap}
-XSLO_rfb tap_rfb vdd vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
-XSLOB_rfb tap_rfb 0 vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
-Cdrive_rfb xgm_rfb.ref_p drive 1
+* Reference loop, broken at the gate of XMNREFF, which both of its loops pass: the negative one
+* through XMNREFS and the positive one through the XMPREF/XMPREFM mirror. The bench hands in a copy
+* of the transconductor with that gate on the port ref_gate, and Middlebrook's voltage and current
+* injections there, on two copies, give the loop gain with the loading of both sides.
+.subckt reference_loop ref_g ref_gate vdd
+Rsrc rf_in 0 50
+Rterm rf_in 0 50
+Xgm rf_in tap vdd 0 ref_g ref_gate mixer_gm_reference_break
 
-Vsrc_rfw src_rfw 0 0
-Rsrc_rfw src_rfw in_rfw 50
-Rterm_rfw in_rfw 0 50
-Xgm_rfw in_rfw tap_rfw vdd 0 mixer_gm
-Ctap_rfw tap_rfw 0 {wire_tap}
-XSLO_rfw tap_rfw vdd vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
-XSLOB_rfw tap_rfw 0 vcm_ideal 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
-Cdrive_rfw xgm_rfw.ref_g drive 1
+* Loaded as in the analog core: S_lo closed, Cr a0 on, the vcm reference, the routes, the IF stage
+Xbank tap vdd 0 vcm vdd 0 0 0 0 0 0 0 0 0 0 0 out 0 mixer_bank
+Xvcm vcm vdd 0 mixer_vcm
+Xwires tap vdd 0 vcm vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 out 0 mixer_wires
+Cout out 0 100f
+.ends reference_loop
+
+Xref_v ref_g_v gate_v vdd reference_loop
+Vinj_v gate_v ref_g_v dc 0 ac 1
+
+Xref_i ref_g_i gate_i vdd reference_loop
+Vsense_i ref_g_i gate_i dc 0
+Iinj_i 0 gate_i dc 0 ac 1
 
 * Bank load on vcm: one group of four Cr through its reset switches, and the route
 .subckt reset_load vcm rst vss
@@ -111,13 +114,18 @@ let loop_gm = -(v(xgm_fw.drain) / v(xgm_fw.gate)) * (v(xgm_fb.gate) / v(xgm_fb.d
 let loop_vcm = -(v(vcm_fw) / v(xvcm_fw.shunt)) * (v(xvcm_fb.shunt) / v(vcm_fb))
 let loop_vcm_idle = -(v(vcm_ifw) / v(xvcm_ifw.shunt)) * (v(xvcm_ifb.shunt) / v(vcm_ifb))
 let loop_bias = -(v(xgm_bfw.bias_n) / v(xgm_bfw.trip)) * (v(xgm_bfb.trip) / v(xgm_bfb.bias_n))
-let loop_ref = -(v(xgm_rfw.ref_p) / v(xgm_rfw.ref_g)) * (v(xgm_rfb.ref_g) / v(xgm_rfb.ref_p))
+
+* Middlebrook: T = (Tv Ti - 1) / (Tv + Ti + 2), with Ti the ratio of the injected current's two shares
+let ref_tv = -v(ref_g_v) / v(gate_v)
+let ref_into_g = -i(Vsense_i)
+let ref_ti = ref_into_g / (1 - ref_into_g)
+let loop_ref = (ref_tv * ref_ti - 1) / (ref_tv + ref_ti + 2)
 
 * Margin at every unity crossing, worst kept
 * A loop that never reaches unity gain, or that starts with the wrong sign, has lost its bias
 * or its gain. It is given no margin, so the row fails rather than passing on an empty search.
 let worst = 1000
-foreach name gm vcm vcm_idle
+foreach name gm vcm vcm_idle ref
   let magnitude = abs(loop_$name)
   let phase = 180 + cph(loop_$name) * 180 / pi
   let count = length(magnitude)
@@ -157,7 +165,7 @@ end
 * stays below unity gain at every frequency cannot encircle -1, so with no crossing it is judged
 * by its gain margin instead: at least 6 dB counts as 180 deg, less as 0. A crossing is judged by
 * its phase distance from -1, and positive feedback of unity or more at DC latches, so it gets 0.
-foreach name bias ref
+foreach name bias
   let magnitude = abs(loop_$name)
   let phase = cph(loop_$name) * 180 / pi
   let count = length(magnitude)
