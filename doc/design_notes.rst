@@ -168,8 +168,8 @@ Design failures
     ``XMPREF``/``XMPREFM`` mirror, outran the follower ``XMNREFF`` near 250 MHz. The split loop gain
     crossed 0 dB with 8 to 14 deg of margin, and ``startup`` read 1e6 ns at every corner because the
     reference oscillated (both decks hand-run with that device removed, schematic). About 1.8 pF of
-    gate on ``ref_p`` keeps that path 17.5 dB or more below unity at every corner
-    (``gain_margin_ref_db`` of ``stability``).
+    gate on ``ref_p`` kept that path 17.5 dB or more below unity at every corner. That split left the
+    follower's own loop closed and never measured it, which note 43 takes up.
 14. **Start-up hidden by the pfet gate.** With the pfet gate biased straight from the reference's own
     diode, charging ``XCINP`` at power-up drew current through that diode, the mirror copied it into
     ``ref_g``, and the reference started with or without ``XMPSTART`` (``startup``, hand-run, schematic).
@@ -359,6 +359,26 @@ Design failures
     1.5 us at tt and ff_hot, from the coupling of the 1 us supply ramp into the reference, but stayed
     off at ss_cold, which the fault's run of ``startup`` catches. XMPSTART stays, since a slower ramp
     gives no such kick.
+43. **Reference loop near ringing.** Broken at the gate of ``XMNREFF``, which both of the
+    reference's loops pass, the loop gain crossed 0 dB at 322 to 337 MHz with 33.0 deg of margin at
+    tt, 38.5 at ss_cold and 32.5 at ff_hot on the extracted transconductor (23.8 deg at tt on the
+    schematic). ``ref_g`` and ``ref_s`` made two poles close together, since ``ref_s`` carries the
+    gates of ``XMNREFS`` and ``XMNBIASP`` and ``XMPREFC`` slows only the mirror's path. The
+    ``stability`` bench had split the reference at ``ref_g`` and ``ref_p``, which left the negative
+    loop closed in both copies, so it measured the mirror's path alone and scored it 180 deg by its
+    gain margin. The bench now breaks that gate on a copy of the cell (``measure/stability_bench.py``)
+    and injects voltage and current there, with the transconductor loaded as in the analog core.
+    A gate capacitor of 10/5 um on ``ref_g`` (``XMNREFC``, about 0.45 pF) makes ``ref_g`` the
+    dominant pole: 72.6, 75.1 and 71.9 deg at 85 MHz (``signoff sim signoff/mixer.toml stability``,
+    extracted), 72.9 deg at tt on the schematic. 5/5 and 10/3 um gave 61 and 64 deg at ff_hot, and
+    20/5 um 81 deg, on edited copies of the extracted netlist. A 0.5 uA step into ``ref_g`` at ff_hot
+    overshot by 56% on ``ref_g`` and 22% on ``ref_s`` before and rises without overshoot now (scratch
+    transient of the closed loop, extracted). The capacitor goes to ``vss`` so that it holds the
+    reference off while ``vdd`` ramps, like ``XMPREFC``. ``startup`` reads 1553, 2333 and 1293 ns,
+    against 1693, 2345 and 1383 ns before, and the planted fault without ``XMPSTART`` still reads
+    1e6 ns at tt and ss_cold. The device sits at the west end of the nfet row. Added at the east end
+    of the first nfet group, it moved every later device by 14 um onto the resistor row's risers and
+    shorted them (met2 spacing in both DRC decks, and an LVS mismatch).
 
 Bank layout
 -----------

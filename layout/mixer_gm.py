@@ -223,8 +223,12 @@ def tap_row(y_base, sign, x1, x2, layer, implant):
 # nfet row, west to east. Each replica device sits beside the device that it copies, with the
 # same finger width where the ratio allows, the same length and orientation, between the same
 # dummies: XMNREP with XMNIN, XMNREPC with XMNCAS. The mirror pair XMNREFS and XMNBIASP shares
-# one group. XMNDEC is a gate capacitor and needs no neighbours.
+# one group. XMNREFC and XMNDEC are gate capacitors and need no neighbours. The row starts west of
+# its old start by XMNREFC's width, so that every other device keeps its place among the resistor
+# row's risers.
+NFET_WEST = 64.13
 NFET_GROUPS = [
+    ([("XMNREFC", 10, 5, 2, "vss", "ref_g", "vss")], False, False),
     ([("XMNDEC", 40, 6, 4, "vss", "bias_n", "vss")], False, False),
     ([("XMNREFF", 20, 0.5, 2, "ref_p", "ref_g", "ref_s")], False, True),
     ([("XMNREFS", 20, 1, 2, "ref_g", "ref_s", "vss"),
@@ -280,7 +284,7 @@ def row(x, y_base, sign, groups, doping, tap, tap_implant):
     return spans
 
 
-nfet_spans = row(78.0, NFET_BASE, 1, NFET_GROUPS, "nsdm", "tap", "psdm")
+nfet_spans = row(NFET_WEST, NFET_BASE, 1, NFET_GROUPS, "nsdm", "tap", "psdm")
 pfet_spans = row(64.0, PFET_BASE, -1, PFET_GROUPS, "psdm", "tap", "nsdm")
 nfet_west, nfet_east = nfet_spans[0][0] - 2.0, nfet_spans[-1][1] + 1.0
 pfet_west, pfet_east = pfet_spans[0][0] - 2.0, pfet_spans[-1][1] + 1.0

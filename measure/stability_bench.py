@@ -24,13 +24,13 @@ def logical_lines(text):
     return lines
 
 
-def gate_break(text, cell, net, name, port, drains):
-    """A copy of subcircuit `cell` named `name`, in which the MOSFET gates on `net` sit on a new port.
+def gate_break(text, cell, net, name, port, channel):
+    """A copy of subcircuit `cell` named `name`, in which the gates on `net` of the MOSFETs whose
+    drain and source are the two nets of `channel` sit on a new port.
 
     The copy's ports are the cell's, then `net` and `port`, so that a bench can put a break source
-    between the net and those gates. Each moved device must have its drain and source on the two nets
-    of `drains`; any other device on `net`, or none at all, means that the cell is not the one the
-    bench was written for.
+    between the net and those gates. Other gates on `net` (a gate capacitor, say) stay on it as its
+    load. A cell with no such device is not the one the bench was written for.
     """
     lines = logical_lines(text)
     starts = [k for k, line in enumerate(lines)
@@ -51,16 +51,14 @@ def gate_break(text, cell, net, name, port, drains):
         fields = line.split()
         is_mosfet = (len(fields) >= 6 and fields[0][:1].upper() == "X"
                      and any(kind in fields[5] for kind in MOSFET_MODELS))
-        if is_mosfet and fields[2] == net:
-            if sorted((fields[1], fields[3])) != sorted(drains):
-                raise BenchError(f"{fields[0]} has its gate on {net} but its channel on "
-                                 f"{fields[1]} and {fields[3]}")
+        if is_mosfet and fields[2] == net and sorted((fields[1], fields[3])) == sorted(channel):
             fields[2] = port
             line = " ".join(fields)
             moved += 1
         body.append(line)
     if moved == 0:
-        raise BenchError(f"no MOSFET of {cell} has its gate on {net}")
+        raise BenchError(f"no MOSFET of {cell} has its gate on {net} and its channel on "
+                         f"{channel[0]} and {channel[1]}")
     return "\n".join([" ".join([".subckt", name] + header[2:] + [net, port])] + body + [f".ends {name}", ""])
 
 

@@ -47,6 +47,12 @@ XRREF ref_s vss vss sky130_fd_pr__res_high_po w=1 l=80
 * the follower near 250 MHz and ring. It also holds the mirror off while vdd ramps.
 XMPREFC vdd ref_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
 
+* ref_g compensation
+* About 0.45 pF of gate makes ref_g the follower loop's one dominant pole, well below the pole of
+* ref_s, which carries the gates of XMNREFS and XMNBIASP. Without it the two poles sit close
+* together and the loop crosses 0 dB near 340 MHz with 33 deg of margin.
+XMNREFC vss ref_g vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
 * Start-up
 * The reference also holds still with no current. About 0.5 uA into ref_g turns XMNREFF on from
 * there, 2.5% of the normal current.
