@@ -306,3 +306,24 @@ outer corners, synthetic records read at the wrong rate and the bank's extractio
        ff_hot. The Rf loop still sets the output level and both devices carry the signal (class AB).
        The README draws the transconductor as it is built.
      - ``gm_spread``, ``leakage_770`` and ``leakage_470`` on ``gm_block`` at every corner.
+
+Drawn analog core
+-----------------
+
+This case was found once every analog block ran from its drawn layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 26 26
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 23
+     - major
+     - The current reference's loop, broken at the follower's gate, crossed 0 dB with 32.5 to 38.5 deg
+       of margin. The old split measured only the mirror's path.
+     - A 0.45 pF gate capacitor on ``ref_g``: 71.9 to 75.1 deg.
+     - Row ``reference_loop`` on ``stability``.

@@ -135,7 +135,7 @@ CPU-minutes.
 ```
 make model      # block runs at tt, the real-number model from them, and one transistor run of the analog core
 make tones      # main job: synthesises the sequencer, draws the bank, then runs tones at tt (770 and 470 MHz)
-make test       # the tests that .ci/run calls: read-out, noise estimate, model bench, netlist writer, flow figures
+make test       # the tests that .ci/run calls: read-out, noise estimate, model bench, loop break, netlist writer, flow figures
 make flow       # places and routes the sequencer into build/flow and prints its slack and route figures (about 1 minute)
 make records    # long records into records/: the filter response and the blocker sweeps (4 cores)
 make datasheet RUN="..."   # the datasheet's table and plots, from a finished sign-off run in build/signoff and records/
