@@ -104,7 +104,8 @@ save v(clk8) v(lo_in) v(lo) v(xdut.ckm) v(ia0) v(ia1) v(ia2) v(ia3) v(ib0) v(ib1
 tran 1p $&tstop 0 20p
 
 * Each line edge is timed from the lo_in rising edge that follows its clk8 edge. It must be captured
-* on the next falling edge of ckm, and its S_int edge must lie in the LO-low that this edge starts.
+* on the fall of ckm that follows the next rise of lo, and its S_int edge must lie in the LO-low that
+* this edge starts. Taking the edge from lo keeps the count right however long the driver's delay.
 * Slacks are kept apart for rising and falling data, as the stage's times differ.
 compose setup_slack values 1 1
 compose hold_slack values 1 1
@@ -112,6 +113,7 @@ let arrivals = vector(16)
 let edges = vector(16)
 let after_open = 1
 let before_close = 1
+let line_edge = 0
 let low = 0.1*vsup
 let high = 0.9*vsup
 let index = 0
@@ -121,7 +123,8 @@ foreach line a0 a1 a2 a3 b0 b1 b2 b3
     let back = arrival - tslot
     meas tran launch when v(clk8)=$&half rise=1 td=$&back
     meas tran lo_start when v(lo_in)=$&half rise=1 td=$&launch
-    meas tran edge when v(xdut.ckm)=$&half fall=1 td=$&lo_start
+    meas tran lo_high when v(lo)=$&half rise=1 td=$&lo_start
+    meas tran edge when v(xdut.ckm)=$&half fall=1 td=$&lo_high
     let back = edge - 1.5*period
     meas tran previous when v(xdut.ckm)=$&half fall=1 td=$&back
     let arrivals[index] = arrival - lo_start
@@ -132,9 +135,12 @@ foreach line a0 a1 a2 a3 b0 b1 b2 b3
     let arrival_ns = (arrival - lo_start)*1e9
     let edge_ns = (edge - lo_start)*1e9
     echo "line i$line $direction: arrival $&arrival_ns ns, capture edge $&edge_ns ns after lo_in"
+    meas tran line_low when v(i$line)=$&low $direction=1 td=$&launch
+    meas tran line_high when v(i$line)=$&high $direction=1 td=$&launch
+    let line_edge = max(line_edge, abs(line_high - line_low))
     meas tran cross_low when v(s$line)=$&low $direction=1 td=$&lo_start
     meas tran cross_high when v(s$line)=$&high $direction=1 td=$&lo_start
-    meas tran lo_open when v(lo)=0.8 fall=1 td=$&lo_start
+    meas tran lo_open when v(lo)=0.8 fall=1 td=$&lo_high
     meas tran lo_close when v(lo)=0.8 rise=1 td=$&lo_open
     let after_open = min(after_open, min(cross_low, cross_high) - lo_open)
     let before_close = min(before_close, lo_close - max(cross_low, cross_high))
@@ -161,6 +167,7 @@ set arrival_early = "$&value"
 let value = vecmax(arrivals)
 set arrival_late = "$&value"
 set test_edge = "$&test_edge"
+set line_edge = "$&line_edge"
 
 * Setup and hold times of the capture stage
 * The copy runs alone for a few cycles with its test edge at the second fall of ckm, where the main run
@@ -172,10 +179,12 @@ let prior_edge = test_edge - period/2
 alterparam main_swing=0
 alterparam copy_swing=$&vsup
 alterparam prior=$&prior_edge
+let ramp = 1.25*$line_edge
+alterparam tdata=$&ramp
 set setup_rise_fail = -0.3e-9
-set setup_rise_pass = 0.5e-9
+set setup_rise_pass = 1.0e-9
 set setup_fall_fail = -0.3e-9
-set setup_fall_pass = 0.5e-9
+set setup_fall_pass = 1.0e-9
 set hold_rise_fail = -0.4e-9
 set hold_rise_pass = 0.4e-9
 set hold_fall_fail = -0.4e-9
@@ -272,10 +281,12 @@ let setup_fall_ns = $setup_fall_time*1e9
 let hold_rise_ns = $hold_rise_time*1e9
 let hold_fall_ns = $hold_fall_time*1e9
 let capture_edge_ns = $capture_edge*1e9
+let lead_ns = lead*1e9
 let arrival_early_ns = $arrival_early*1e9
 let arrival_late_ns = $arrival_late*1e9
+let window_late_ns = lead_ns + capture_edge_ns - max(setup_rise_ns, setup_fall_ns)
+let window_early_ns = lead_ns + capture_edge_ns - period*1e9 + max(hold_rise_ns, hold_fall_ns)
 let flo_mhz = flo/1e6
-let lead_ns = lead*1e9
 echo "setup_margin_ns = $&setup_margin_ns"
 echo "hold_margin_ns = $&hold_margin_ns"
 echo "sint_after_open_ps = $&sint_after_open_ps"
@@ -287,7 +298,11 @@ echo "hold_fall_ns = $&hold_fall_ns"
 echo "capture_edge_ns = $&capture_edge_ns"
 echo "arrival_early_ns = $&arrival_early_ns"
 echo "arrival_late_ns = $&arrival_late_ns"
+echo "window_late_ns = $&window_late_ns"
+echo "window_early_ns = $&window_early_ns"
 echo "flo_mhz = $&flo_mhz"
+let line_edge_ps = $line_edge*1e12
+echo "line_edge_ps = $&line_edge_ps"
 echo "lead_ns = $&lead_ns"
 .endc
 .end

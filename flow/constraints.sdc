@@ -32,11 +32,13 @@ set_false_path -from [get_ports rst_n]
 # SPICE, which put the latest line at 0.53 ns at ss_cold. The slow Liberty here
 # puts the same line about 0.4 ns later, so this window leaves the margin to
 # that pessimism and the derate, and it is never looser than the capture itself.
+set integrate_early_ns 0
+set integrate_late_ns 1.077
 set integrate_lines [get_ports {int_a* int_b*}]
 # -max 10.390 - 1.077 = 9.313 ns before the next edge
-set_output_delay -clock clk8 -max [expr {$period - 1.077}] $integrate_lines
+set_output_delay -clock clk8 -max [expr {$period - $integrate_late_ns}] $integrate_lines
 # -min 0: the window opens before the clk8 edge, so no line can change too early
-set_output_delay -clock clk8 -min 0 $integrate_lines
+set_output_delay -clock clk8 -min [expr {-$integrate_early_ns}] $integrate_lines
 
 # Dump and reset lines
 # Registered on the falling edge of clk8, and settled within 3 ns of it
