@@ -54,42 +54,42 @@ Rrst_a rst_a_src rst_a 50
 Xdut rf_in lo_in ia0 ia1 ia2 ia3 ib0 ib1 ib2 ib3 dump_a dump_b rst_a rst_b out vdd 0 mixer_core
 
 * Sequencer timing at the corner being run
-* Means of clock-to-output and slowest 10 to 90% edges from sequencer_cells on the schematic cells,
-* 15 fF on each integrate line and 40 fF on each dump and reset line, run at commit e937f5d. A corner
-* that has no row here stops the run before any record is written.
+* Means of clock-to-output and slowest 10 to 90% edges from sequencer_cells on the cells extracted
+* from their layouts, 15 fF on each integrate line and 40 fF on each dump and reset line, run at
+* commit 595eff6. A corner that has no row here stops the run before any record is written.
 .control
 let timing_found = 0
 if ($temp > 26) & ($temp < 28) & (vsup > 1.79) & (vsup < 1.81)
-  alterparam tco_int_rise = 0.319e-9
-  alterparam tco_int_fall = 0.281e-9
-  alterparam tco_bank_rise = 0.644e-9
-  alterparam tco_bank_fall = 0.397e-9
-  alterparam edge_int_rise = 322e-12
-  alterparam edge_int_fall = 141e-12
-  alterparam edge_bank_rise = 624e-12
-  alterparam edge_bank_fall = 250e-12
+  alterparam tco_int_rise = 0.471e-9
+  alterparam tco_int_fall = 0.461e-9
+  alterparam tco_bank_rise = 0.851e-9
+  alterparam tco_bank_fall = 0.582e-9
+  alterparam edge_int_rise = 374e-12
+  alterparam edge_int_fall = 171e-12
+  alterparam edge_bank_rise = 637e-12
+  alterparam edge_bank_fall = 259e-12
   let timing_found = 1
 end
 if ($temp > -41) & ($temp < -39) & (vsup > 1.61) & (vsup < 1.63)
-  alterparam tco_int_rise = 0.53e-9
-  alterparam tco_int_fall = 0.441e-9
-  alterparam tco_bank_rise = 1.162e-9
-  alterparam tco_bank_fall = 0.597e-9
-  alterparam edge_int_rise = 529e-12
-  alterparam edge_int_fall = 169e-12
-  alterparam edge_bank_rise = 1051e-12
-  alterparam edge_bank_fall = 301e-12
+  alterparam tco_int_rise = 0.813e-9
+  alterparam tco_int_fall = 0.797e-9
+  alterparam tco_bank_rise = 1.593e-9
+  alterparam tco_bank_fall = 0.946e-9
+  alterparam edge_int_rise = 615e-12
+  alterparam edge_int_fall = 210e-12
+  alterparam edge_bank_rise = 1074e-12
+  alterparam edge_bank_fall = 313e-12
   let timing_found = 1
 end
 if ($temp > 84) & ($temp < 86) & (vsup > 1.97) & (vsup < 1.99)
-  alterparam tco_int_rise = 0.252e-9
-  alterparam tco_int_fall = 0.209e-9
-  alterparam tco_bank_rise = 0.489e-9
-  alterparam tco_bank_fall = 0.307e-9
-  alterparam edge_int_rise = 276e-12
-  alterparam edge_int_fall = 123e-12
-  alterparam edge_bank_rise = 525e-12
-  alterparam edge_bank_fall = 215e-12
+  alterparam tco_int_rise = 0.355e-9
+  alterparam tco_int_fall = 0.327e-9
+  alterparam tco_bank_rise = 0.620e-9
+  alterparam tco_bank_fall = 0.433e-9
+  alterparam edge_int_rise = 319e-12
+  alterparam edge_int_fall = 148e-12
+  alterparam edge_bank_rise = 535e-12
+  alterparam edge_bank_fall = 221e-12
   let timing_found = 1
 end
 if timing_found = 0

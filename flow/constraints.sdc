@@ -20,24 +20,17 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 set_false_path -from [get_ports rst_n]
 
 # Integrate lines
-# The LO driver captures each line on the falling edge of its master clock,
-# which follows the first rising edge of lo_in after the launching clk8 edge,
-# and clk8 leads lo_in by 0.15 to 0.25 ns. At 770 MHz, the rate with the least
-# room, the capture bench puts that edge 1.086 ns after lo_in at ss_cold with
-# a setup time of 0.159 ns, and 0.896 ns after lo_in at ff_hot with a hold time
-# of -0.039 ns, so a line may change from
-#   0.25 + 0.896 - 1.299 - 0.039 = -0.192 ns (fast, most lead)
-# to 0.15 + 1.086 - 0.159 = 1.077 ns (slow, least lead) after clk8.
-# The rows hold 0.15 ns of margin on both sides with the sequencer's cells in
-# SPICE, which put the latest line at 0.53 ns at ss_cold. The slow Liberty here
-# puts the same line about 0.4 ns later, so this window leaves the margin to
-# that pessimism and the derate, and it is never looser than the capture itself.
-set integrate_early_ns 0
-set integrate_late_ns 1.077
+# The LO driver captures each line on the fall of its master clock that follows
+# the first rise of lo after the first rising edge of lo_in after the launching
+# clk8 edge, and clk8 leads lo_in by 0.15 to 0.25 ns. At 770 MHz, with the
+# sequencer's cells extracted from their layouts and the lines' own edges, the
+# capture bench takes a line that changes from 0.09 ns (tt, most lead) to
+# 1.11 ns (ss_cold, least lead) after clk8. This window lies inside that one,
+# and the rows capture_window_early and capture_window_late hold it there.
+set integrate_early_ns 0.12
+set integrate_late_ns 1.08
 set integrate_lines [get_ports {int_a* int_b*}]
-# -max 10.390 - 1.077 = 9.313 ns before the next edge
 set_output_delay -clock clk8 -max [expr {$period - $integrate_late_ns}] $integrate_lines
-# -min 0: the window opens before the clk8 edge, so no line can change too early
 set_output_delay -clock clk8 -min [expr {-$integrate_early_ns}] $integrate_lines
 
 # Dump and reset lines
@@ -48,9 +41,12 @@ set_output_delay -clock clk8 -clock_fall -max [expr {$period - 3.0}] $bank_lines
 # -min 0, so no earlier than the falling edge itself
 set_output_delay -clock clk8 -clock_fall -min 0 $bank_lines
 
-# Loads
-# 10 fF of route and about 2 fF of gate on every line (pF)
-set_load 0.012 [all_outputs]
+# Loads (pF)
+# Integrate lines: up to 11.5 fF of route from the floorplan, about 4 fF of wire inside the LO driver
+# and the master gate with its latch node behind it, about 7 fF
+set_load 0.023 $integrate_lines
+# Dump and reset lines: up to 16 fF of route and about 30 fF of wire and switch gates in the bank
+set_load 0.046 $bank_lines
 
 # Clock input
 # The benches drive clk8 through 50 ohm with 50 ps edges (0 to 100%), which is

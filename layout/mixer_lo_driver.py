@@ -370,7 +370,6 @@ def front_row(side):
         pen.to_rail(s_vss, "p", 6.0)
         pen.through_gate(g_in, 1)
         pen.met1(0.0, g_in, t[1])
-        pen.label("met1", "lo_in", 0.1, t[1])
         (s_n1b, s_in), (g_tg,) = pen.device(2.0, 2.0, 4.0)
         pen.bridge(s_n1, s_n1b, "n", 2.0)
         pen.bridge(s_n1, s_n1b, "p", 4.0)
@@ -491,6 +490,7 @@ front_row("y")
 # Slices, a0 at the bottom to b3 at the top, each mirrored onto the one below
 LINES = ["a0", "a1", "a2", "a3", "b0", "b1", "b2", "b3"]
 EAST = SLICE_X + SLICE_WIDTH
+line_ys = {}
 for k, name in enumerate(LINES):
     if k % 2:
         trans = db.DTrans(db.DTrans.M0, db.DVector(SLICE_X, (k + 1) * SLICE_PITCH))
@@ -500,8 +500,8 @@ for k, name in enumerate(LINES):
         line_y = k * SLICE_PITCH + LINE_Y
     sheet.top.insert(db.DCellInstArray(slice_cell.cell_index(), trans))
     sheet.box("met3", 0.0, line_y - 0.2, SLICE_X, line_y + 0.2)
-    sheet.label("met3", f"i{name}", 0.2, line_y)
     sheet.label("met3", f"s{name}", EAST - 0.2, line_y)
+    line_ys[name] = line_y
 
 # lo and lob to the east edge on met4
 # lob steps 0.8 um east before it drops. Taps and pins are both 1.6 um apart, so the two wires have the
@@ -527,5 +527,37 @@ sheet.label("met1", "vdd", 0.7, AXIS - FRONT.vdd)
 ckm_x = SLICE_X + CLOCK_X["ckm"]
 sheet.box("met2", ckm_x - 0.13, AXIS - 1.0, ckm_x + 0.13, AXIS + 1.0)
 sheet.label("met2", "ckm", ckm_x, AXIS)
+
+# lo_in delay
+# Everything drawn so far moves east, and six inverters on the x side's rails take the west end. They
+# pass lo_in to the input buffer's gate on t1, alternating between t1 and t2 so that no inverter's
+# input and output share a track. The integrate lines run over them on met3 to their pins.
+DELAY = [(1.0, 2.0), (1.0, 2.0), (1.0, 2.0), (1.0, 2.0), (1.5, 3.0), (2.0, 4.0)]
+DELAY_WIDTH = 7.0
+sheet.top.transform(db.DTrans(db.DVector(DELAY_WIDTH, 0)))
+pen = Pen(sheet, sheet.top, FRONT, base=AXIS, flip=True)
+pen.rails(0.5, DELAY_WIDTH + 0.6, 0.8, DELAY_WIDTH + 1.0, well1=0.6, well2=DELAY_WIDTH + 1.2)
+pen.npc(0.4, DELAY_WIDTH + 0.4)
+t = FRONT.track
+previous = None
+for k, (n_width, p_width) in enumerate(DELAY):
+    gate_track, out_track = (1, 2) if k % 2 == 0 else (2, 1)
+    (s_vss, s_out), (g_delay,) = pen.device(1.0 + k, n_width, p_width)
+    pen.to_rail(s_vss, "n", n_width)
+    pen.to_rail(s_vss, "p", p_width)
+    pen.through_gate(g_delay, gate_track)
+    pen.strap(s_out, n_width, p_width)
+    if previous is None:
+        pen.met1(0.0, g_delay, t[gate_track])
+        pen.label("met1", "lo_in", 0.1, t[gate_track])
+    else:
+        pen.met1(previous, g_delay, t[gate_track])
+        pen.via1(previous, t[gate_track])
+    previous = s_out
+pen.met1(previous, DELAY_WIDTH + 0.1, t[1])
+pen.via1(previous, t[1])
+for name, line_y in line_ys.items():
+    sheet.box("met3", 0.0, line_y - 0.2, DELAY_WIDTH, line_y + 0.2)
+    sheet.label("met3", f"i{name}", 0.2, line_y)
 
 sheet.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/mixer_lo_driver.gds")

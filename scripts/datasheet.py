@@ -18,7 +18,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 # What each bench simulates
 VIEWS = {
     "tones": "analog core extracted, sequencer cells; drops on the analog core",
-    "capture": "standard-cell transistors into the extracted LO driver",
+    "capture": "standard cells and LO driver extracted from their layouts",
     "vcm_reset": "extracted layout",
     "bank_caps": "extracted layout",
     "alias": "analog core extracted, mismatch",
@@ -32,7 +32,7 @@ VIEWS = {
     "lo_driver_block": "extracted layout",
     "vcm_block": "extracted layout",
     "sequencer": "RTL in Icarus, no corner",
-    "sequencer_cells": "standard-cell transistors",
+    "sequencer_cells": "standard cells extracted from the kit's layouts",
     "flow": "routed layout, worst of the slow and fast Liberty corners",
     "bank_alias": "extracted layout",
     "input_ac": "extracted transconductor into the bank's load",
@@ -249,6 +249,8 @@ CAPTURE = (
     ("Hold margin of the integrate lines at the capture edge", "capture.hold_margin_ns"),
     ("Earliest S_int edge after S_lo opens", "capture.sint_after_open_ps"),
     ("Latest S_int edge before S_lo closes", "capture.sint_before_close_ns"),
+    ("Capture window beyond the flow's, late side", "capture.window_late_excess_ns"),
+    ("Capture window beyond the flow's, early side", "capture.window_early_excess_ns"),
 )
 
 
@@ -265,7 +267,7 @@ def capture_table(rows, values, run):
                       where_text(where), f"{len(entries)} ({', '.join(rates)} MHz)"])
     header = ["Figure", "Limit", "Worst", "Where", "Runs"]
     title = (f"Capture of the integrate lines, clk8 leading lo_in by {first * 1e9:g} to {last * 1e9:g} ns "
-             f"(capture, standard-cell transistors into the LO driver schematic), {run}")
+             f"(capture, the sequencer's cells and the LO driver extracted from their layouts), {run}")
     return simple_table(header, lines, title)
 
 

@@ -4,11 +4,30 @@
 * Junction areas and perimeters are written in um^2 and um without a unit. The kit sets scale=1e-6 and only
 * W and L are rewritten for it, so a value such as ad=0.58 would be scaled down to no junction at all.
 
+* Input delay
+* Six inverters move the whole driver, and with it the capture edge, later against lo_in: 0.33 ns
+* at ss_cold and 0.19 ns at ff_hot. The sequencer's laid-out cells bring the lines up to 0.86 ns
+* after clk8 at ss_cold, which left 0.02 ns of setup margin, while ff_hot had 0.45 ns of hold margin
+* to give. The delay tracks the corner as the sequencer does, so setup gains more than hold loses.
+* The 1/2 um first stage loads the 50 ohm lo_in line with about 4 fF.
+XMDL1N dl1 lo_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDL1P dl1 lo_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDL2N dl2 dl1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDL2P dl2 dl1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDL3N dl3 dl2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDL3P dl3 dl2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDL4N dl4 dl3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDL4P dl4 dl3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDL5N dl5 dl4 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMDL5P dl5 dl4 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMDL6N dl6 dl5 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDL6P dl6 dl5 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * Input buffer
-* 3/6 um first stage keeps the n1 edges sharp under its fanout of three gates, and still loads the
-* 50 ohm line with only about 15 fF. The 1.25/2.5 um second stage is set to balance the lo and lob duty at tt.
-XMIN1N n1 lo_in vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMIN1P n1 lo_in vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 3/6 um first stage keeps the n1 edges sharp under its fanout of three gates. The 1.25/2.5 um second
+* stage is set to balance the lo and lob duty at tt.
+XMIN1N n1 dl6 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMIN1P n1 dl6 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMIN2N n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 XMIN2P n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 

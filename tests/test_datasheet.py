@@ -77,6 +77,10 @@ CAPTURE_ROWS = [
      "at": {"lead": [0.15e-9, 0.25e-9]}},
     {"name": "sint_after_open", "figure": "capture.sint_after_open_ps", "min": 50, "unit": "ps"},
     {"name": "sint_before_close", "figure": "capture.sint_before_close_ns", "min": 0.15, "unit": "ns"},
+    {"name": "capture_window_late", "figure": "capture.window_late_excess_ns", "min": 0, "unit": "ns",
+     "at": {"lead": [0.15e-9, 0.25e-9]}},
+    {"name": "capture_window_early", "figure": "capture.window_early_excess_ns", "min": 0, "unit": "ns",
+     "at": {"lead": [0.15e-9, 0.25e-9]}},
 ]
 
 
@@ -138,6 +142,8 @@ def test_capture_table_takes_the_worst_of_every_corner_lead_and_rate(order):
         "capture_hold": [("ff_hot lead=2.5e-10", 0.37), ("tt lead=2.5e-10", 0.39)],
         "sint_after_open": [("ff_hot", 176.5)],
         "sint_before_close": [("ss_cold", 0.21)],
+        "capture_window_late": [("ss_cold lead=1.5e-10", 0.014), ("ss_cold lead=2.5e-10", 0.089)],
+        "capture_window_early": [("tt lead=2.5e-10", 0.01), ("ff_hot lead=2.5e-10", 0.095)],
     }
     text = "\n".join(datasheet.capture_table(CAPTURE_ROWS, values, "run X"))
     where = "ss_cold, lead 0.15 ns" if order[0] < order[1] else "ss_cold, 667 MHz, lead 0.15 ns"
@@ -145,6 +151,8 @@ def test_capture_table_takes_the_worst_of_every_corner_lead_and_rate(order):
     assert "0.59 ns" in line and where in line and "4 (667, 770 MHz)" in line
     assert "by 0.15 to 0.25 ns" in text and "run X" in text
     assert "0.37 ns" in next(line for line in text.splitlines() if "Hold margin" in line)
+    assert "0.014 ns" in next(line for line in text.splitlines() if "late side" in line)
+    assert "tt, lead 0.25 ns" in next(line for line in text.splitlines() if "early side" in line)
 
 
 @pytest.mark.parametrize("order", [(31.1, 31.0), (31.0, 31.1)])
