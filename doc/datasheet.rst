@@ -53,10 +53,13 @@ after reset carry the settling of the two IIR stages, about 35 windows (280 LO c
 The integrate lines change on the rising edge of ``clk8``. The LO driver captures each line in a
 master-slave stage on the falling edge of ``lo`` that follows the first rising edge of ``lo_in`` after
 the ``clk8`` edge, and moves its integrate switch a fixed delay into LO-low, whatever the line's
-arrival. The ``capture`` bench holds at least 0.15 ns of setup and hold margin at that edge, and
-every S_int edge at least 50 ps after S_lo opens and 0.15 ns before it closes, at every corner, at
-470, 667 and 770 MHz, with ``clk8`` leading ``lo_in`` by 0.15 to 0.25 ns. The clock source must keep
-the lead inside that window.
+arrival. A chain of six inverters at ``lo_in`` places that edge late enough in the LO cycle for the
+slowest line. The ``capture`` bench runs the sequencer's cells extracted from their layouts into
+the extracted LO driver. It holds at least 0.15 ns of setup and hold margin at that edge, and every
+S_int edge at least 50 ps after S_lo opens and 0.15 ns before it closes, at every corner, at 470, 667
+and 770 MHz, with ``clk8`` leading ``lo_in`` by 0.15 to 0.25 ns. It also holds the window that the
+sequencer's layout is timed to (a line changes 0.12 to 1.08 ns after ``clk8``) inside the window that
+the capture takes. The clock source must keep the lead inside 0.15 to 0.25 ns.
 
 Transfer function
 -----------------
@@ -156,9 +159,8 @@ LO rate. Both clock inputs are plain CMOS gates with no termination. The second 
 capacitance that each one presents to its driver while the circuit switches, taken from the charge
 that the bench's source sends into the pin on every rising edge (Miller charge included) over the
 swing. A buffer that drives ``lo_in`` spends C x vdd^2 x f from its own supply on it, which the power
-figures of the mixer leave out. The sequencer's cells are simulated from the kit's SPICE netlists,
-which carry no wiring inside the cells, so the ``clk8`` figure reads below the 21 fF that the kit's tt
-Liberty gives for the eleven clock pins on ``clk8``.
+figures of the mixer leave out. The sequencer's cells are simulated from the kit's layouts,
+extracted.
 
 ``rf_in`` sees two 2 pF coupling capacitors, to the nfet and the pfet gates of the transconductor, so
 it needs no DC level from outside and looks like a parallel R and C. The third table gives them with
@@ -178,8 +180,8 @@ The tt rejection is the worst of the mismatch samples, and the other corners are
 
 The last table gives the view of each analog block in the mixer's benches, read from the layout keys
 of the configuration, and the rows that a drawn block's own configuration ran on its extracted
-layout. The sequencer is simulated as the transistors of its standard cells from the kit's SPICE, and
-only the flow rows see its routed layout. The routes between the blocks are wire loads measured on
+layout. The sequencer is simulated as the transistors of its standard cells extracted from the kit's
+layouts, and only the flow rows see its routed layout and its wiring between the cells. The routes between the blocks are wire loads measured on
 the floorplan below.
 
 .. include:: datasheet_integration.rst
@@ -196,7 +198,8 @@ with the switches in a spine across the middle and S_lo and S_lob at its left en
 tracks, with interdigitated input and cascode fingers between dummies, Rf as one row of equal poly
 segments and ``out`` at the bottom of its east edge (about 181 by 71 um). The LO driver stacks its
 eight identical capture slices, each integrate line straight through its own slice, beside a front
-end whose lo and lob halves are mirror images (about 27 by 59 um). The vcm reference has its
+end whose lo and lob halves are mirror images, behind a six-inverter delay at ``lo_in`` (about 34 by
+59 um). The vcm reference has its
 decoupling along one edge and its divider as twelve equal segments with dummies (about 192 by
 193 um). The sequencer is placed and routed by the stock OpenROAD flow in a 50 by 50 um block
 (``make flow``).

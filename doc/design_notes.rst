@@ -65,13 +65,14 @@ Benches without the sequencer
    ========  ====================  ====================  =====================  =====================
    Corner    Integrate, rise       Integrate, fall       Dump/reset, rise       Dump/reset, fall
    ========  ====================  ====================  =====================  =====================
-   tt        0.319 ns, 322 ps      0.281 ns, 141 ps      0.644 ns, 624 ps       0.397 ns, 250 ps
-   ss_cold   0.530 ns, 529 ps      0.441 ns, 169 ps      1.162 ns, 1051 ps      0.597 ns, 301 ps
-   ff_hot    0.252 ns, 276 ps      0.209 ns, 123 ps      0.489 ns, 525 ps       0.307 ns, 215 ps
+   tt        0.471 ns, 374 ps      0.461 ns, 171 ps      0.851 ns, 637 ps       0.582 ns, 259 ps
+   ss_cold   0.813 ns, 615 ps      0.797 ns, 210 ps      1.593 ns, 1074 ps      0.946 ns, 313 ps
+   ff_hot    0.355 ns, 319 ps      0.327 ns, 148 ps      0.620 ns, 535 ps       0.433 ns, 221 ps
    ========  ====================  ====================  =====================  =====================
 
-   These are from ``signoff sim signoff/mixer.toml sequencer_cells`` at commit e937f5d (schematic
-   cells). The fixture picks its row by the run's temperature and supply and stops on any other
+   These are from ``signoff sim signoff/mixer.toml sequencer_cells`` on the configuration of commit
+   595eff6, with the cells extracted from the kit's layouts. The fixture picks its row by the run's
+   temperature and supply and stops on any other
    corner, so a new corner needs its row first. ``tones`` keeps one whole-circuit transient for the
    small-signal gain, the power and the LO edges, and takes its drops from three transients of the
    core against the core's own small-signal gain, which agrees with the whole circuit's to 0.01 dB at
@@ -379,6 +380,27 @@ Design failures
     1e6 ns at tt and ss_cold. The device sits at the west end of the nfet row. Added at the east end
     of the first nfet group, it moved every later device by 14 um onto the resistor row's risers and
     shorted them (met2 spacing in both DRC decks, and an LVS mismatch).
+44. **Integrate line captured a cycle late at ss_cold.** With the sequencer's cells extracted from the
+    kit's layouts, ``int_a0`` reached the LO driver 0.85 ns after ``clk8`` at ss_cold and 770 MHz,
+    0.3 ns later than the kit's schematic cell netlists put it, with a 10 to 90% edge of 0.7 to
+    0.9 ns, since the flop drives its route, the master gate and, through the open gate, the latch
+    node. With a 0.15 ns lead it was captured on the following LO cycle (``sint_before_close``
+    -1.096 ns). The ``capture`` bench had run the schematic cells and characterised the capture stage
+    with 100 ps data edges, and so gave 0.57 ns of setup margin. Against the slowest edge of its own
+    run the margin was 0.020 ns, and the flow's window, derived from a capture edge and setup time of
+    the driver before notes 40 and 41 sped it up, closed 0.21 ns after the capture's. The bench now
+    simulates the laid-out cells, characterises with the run's own line edge, finds the capture edge
+    from the rise of ``lo``, and compares its window with the constraints'. Trials on the schematic
+    driver with the laid-out cells, setup margin at ss_cold against -0.015 ns: a two-inverter buffer
+    at each line's input -0.012 ns (its delay at the slow input edge ate what the lighter load
+    gained), weaker master-clock inverters -1.08 ns on the extracted driver (a slow clock edge closes
+    the master gate early), one and two inverter pairs in the master clock alone 0.017 and 0.113 ns
+    (with the master still open when the slave opens), and two and four inverters at ``lo_in``, which
+    move the whole driver, 0.067 and 0.180 ns. Six inverters at ``lo_in`` give 0.253 ns on the
+    extracted driver, with 0.275 ns of hold margin left at ff_hot and ``sint_before_close`` unchanged
+    at 0.177 ns, since the S_int edges move with ``lo`` (``signoff sim signoff/mixer.toml capture``
+    on commit 9804a7e). The first drawn delay chain began at the edge of the front end's n well and
+    failed DRC in Magic, and its vdd tap stopped 0.2 um short of the front end's.
 
 Bank layout
 -----------
@@ -435,14 +457,15 @@ short. Cin and Cinp share one bottom plate on ``in``, and Cc has its top plate o
 at the bottom of the east edge. The extraction carries 34.7 fF of bottom plate on ``in`` and about
 10 fF on ``drain``, which replaced the stand-ins that the benches had.
 
-``mixer_lo_driver`` (about 27 by 59 um) stacks one capture-slice cell eight times, each mirrored onto
+``mixer_lo_driver`` (about 34 by 59 um) stacks one capture-slice cell eight times, each mirrored onto
 the next so that they share rails. The four capture clocks run on met2 through all eight slices, and
 each integrate line runs straight on met3 from its west pin through its slice to its east pin, so the
 eight have the same length. The front end is two rows mirrored about a shared ``vss`` rail: the NOR
 halves, the pre-drivers, the output stages and the first capture-clock inverters of the lo side are the
 mirror image of the lob side, and ``lo`` and ``lob`` run on met4 to the east edge with equal lengths.
 Only the NOR cross-coupling cannot be mirrored, since both wires cross the axis, and its two wires
-differ by 1.2 um of met1.
+differ by 1.2 um of met1. The six inverters that delay ``lo_in`` (note 44) sit west of the front end on
+the rails of its lo side, ahead of the input buffer, so that both halves follow them alike.
 
 ``mixer_vcm`` (about 192 by 193 um) has its 18 decoupling units in three columns of six along the west
 edge, their bottom plates one ``vss`` sheet and their top plates joined on met4, with the ``vcm`` pin on a
@@ -500,40 +523,47 @@ fast     sky130_fd_sc_hd__ff_n40C_1v95          faster than ff_100C_1v95 (dfrtp_
                                                 0.238 against 0.248 ns), so it bounds hold
 =======  =====================================  ================================================
 
-Every delay is derated by 0.95 on the early and 1.05 on the late side, and every output carries
-12 fF (10 fF of route and a gate). ``clk8`` has a period of 10.390 ns (LO/8 at 770 MHz), and
-``rst_n`` is a false path, because it reaches the registers only through the synchroniser. The
-outputs have these windows in ns, measured from the edge of ``clk8`` at the sequencer's port:
+Every delay is derated by 0.95 on the early and 1.05 on the late side. Each integrate line carries
+23 fF (up to 11.5 fF of route, about 4 fF of wire inside the LO driver and the master gate with its
+latch node behind it) and each dump and reset line 46 fF (route and the bank's wiring and gates).
+``clk8`` has a period of 10.390 ns (LO/8 at 770 MHz), and ``rst_n`` is a false path, because it
+reaches the registers only through the synchroniser. The outputs have these windows in ns, measured
+from the edge of ``clk8`` at the sequencer's port:
 
-======================================  =======  ===========  ========================================
-Outputs                                 Edge     Window       Output delays
-======================================  =======  ===========  ========================================
-``int_a[3:0]``, ``int_b[3:0]``          rising   0 to 1.077   -max 10.390 - 1.077 = 9.313, -min 0 
-``dump_a``, ``dump_b``, ``rst_a``,      falling  0 to 3.0     -max 10.390 - 3.0 = 7.390, -min 0
+======================================  =======  ============  ========================================
+Outputs                                 Edge     Window        Output delays
+======================================  =======  ============  ========================================
+``int_a[3:0]``, ``int_b[3:0]``          rising   0.12 to 1.08  -max 10.390 - 1.08 = 9.31, -min -0.12
+``dump_a``, ``dump_b``, ``rst_a``,      falling  0 to 3.0      -max 10.390 - 3.0 = 7.390, -min 0
 ``rst_b``
-======================================  =======  ===========  ========================================
+======================================  =======  ============  ========================================
 
-The integrate window comes from the capture window that ``capture`` measures. The LO driver captures
-each line on the falling edge of its master clock after the first rising edge of ``lo_in`` that
-follows the launching ``clk8`` edge, and ``clk8`` leads ``lo_in`` by 0.15 to 0.25 ns. At 770 MHz, the
-rate with the least room, that edge comes 1.086 ns after ``lo_in`` at ss_cold with a setup time of
-0.159 ns, and 0.896 ns after it at ff_hot with a hold time of -0.039 ns. A line may therefore change
-from 0.25 + 0.896 - 1.299 - 0.039 = -0.19 ns to 0.15 + 1.086 - 0.159 = 1.077 ns after ``clk8``, and
-the window is 0 to 1.077 ns. The capture rows hold a further 0.15 ns of margin on each side with the
-sequencer's cells in SPICE, which put the latest line 0.53 ns after ``clk8`` at ss_cold. The slow
-Liberty puts the same line about 0.97 ns after it (1.077 ns less its setup slack). With the margin
-inside the window as well (0.927 ns), the flow gave a setup slack of -0.040 ns at the slow corner, so
-the window leaves the margin to the Liberty's pessimism and the derate. By the slow Liberty alone the
-latest line would keep 0.11 ns of margin at the capture edge instead of 0.15 ns.
+The integrate window comes from the capture window that ``capture`` measures with the sequencer's
+cells extracted from their layouts. The LO driver captures each line on the fall of its master clock
+that follows the first rise of ``lo`` after the first rising edge of ``lo_in`` after the launching
+``clk8`` edge, and ``clk8`` leads ``lo_in`` by 0.15 to 0.25 ns. For each run the bench prints the
+latest change after ``clk8`` that the capture still takes, the lead plus the capture edge less the
+setup time, and the earliest, the lead plus the capture edge less one LO period plus the hold time.
+Both times come from the bench's copy of the driver, driven with ramps as slow as the slowest line of
+the same run. At 770 MHz, the rate with the least room, the capture edge comes 1.508 ns after
+``lo_in`` at ss_cold with a setup time of 0.544 ns for a rising line, so with a 0.15 ns lead a line
+may change until 1.114 ns after ``clk8``. At tt with a 0.25 ns lead the edge comes 1.249 ns after
+``lo_in``, and the previous edge with a hold time of -0.110 ns lets no line change before 0.09 ns
+after ``clk8``. The constraints' window of 0.12 to 1.08 ns lies inside every such window, and the
+rows ``capture_window_early`` and ``capture_window_late`` hold it there (0.010 and 0.014 ns of room
+when the constraints had 0.1 and 1.1 ns, which is why they now keep about 0.03 ns on each side). The
+capture rows hold a further 0.15 ns of margin on each side for the lines as the laid-out cells give
+them, 0.86 ns after ``clk8`` at ss_cold, while the slow Liberty puts the latest line 1.006 ns after
+it, which the window still takes.
 
-``sh flow/run.sh`` on commit 1603bda gave these slacks, which meet the rows ``flow_setup``,
-``flow_hold`` and ``flow_route``:
+``sh flow/run.sh build/flow`` on commit 9804a7e gave these slacks, which meet the rows
+``flow_setup``, ``flow_hold`` and ``flow_route``:
 
 =======  ===========  ==========
 Corner   Setup slack  Hold slack
 =======  ===========  ==========
-slow     0.107 ns     0.072 ns
-fast     0.765 ns     0.121 ns
+slow     0.0745 ns    0.0610 ns
+fast     0.7614 ns    0.1159 ns
 =======  ===========  ==========
 
 The detailed router left no violation, and the repair after the clock tree found no setup or hold

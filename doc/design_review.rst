@@ -188,8 +188,8 @@ outer corners, synthetic records read at the wrong rate and the bank's extractio
        latch's setup time at ss_cold.
      - Each line is captured in a master-slave stage on the falling edge of ``lo``, so every S_int
        edge falls a fixed delay into LO-low whatever the line's arrival. The flow's integrate window
-       is derived from the capture window (0 to 1.077 ns after ``clk8``), and ``clk8`` has its input
-       transition in the flow.
+       is derived from the capture window (0.12 to 1.08 ns after ``clk8``, finding 24), and
+       ``clk8`` has its input transition in the flow.
      - ``capture`` (the sequencer's cells into the LO driver, one rotation a run) at every corner
        with the ``clk8`` lead at 0.15 and 0.25 ns at 770 MHz, and at 470 and 667 MHz where the margins
        are least: rows ``capture_setup``, ``capture_hold``, ``sint_after_open``,
@@ -310,7 +310,7 @@ outer corners, synthetic records read at the wrong rate and the bank's extractio
 Drawn analog core
 -----------------
 
-This case was found once every analog block ran from its drawn layout.
+These cases were found once every analog block ran from its drawn layout.
 
 .. list-table::
    :header-rows: 1
@@ -327,3 +327,9 @@ This case was found once every analog block ran from its drawn layout.
        of margin. The old split measured only the mirror's path.
      - A 0.45 pF gate capacitor on ``ref_g``: 71.9 to 75.1 deg.
      - Row ``reference_loop`` on ``stability``.
+   * - 24
+     - minor
+     - From the sequencer's laid-out cells at ss_cold, ``int_a0`` came 0.85 ns after ``clk8`` and was
+       captured a cycle late. The flow's window was 0.21 ns looser.
+     - Six inverters delay ``lo_in``, and the window is re-derived.
+     - ``capture`` rows on laid-out cells.
