@@ -109,9 +109,8 @@ bank, the transconductor, the LO driver and the vcm reference) is simulated from
 extracted (capacitance only), wherever it takes part, with the routes between the blocks as wire
 loads measured on the floorplan. The sequencer is simulated as the transistors of its standard cells.
 The model row compares the real-number model with the transistors at each corner. The tables that
-follow are still those of the CI run of commit e3ff6c7, in which only the bank was drawn and the other
-blocks ran from their schematics; the first CI run with every block drawn (commit 9a028bd) missed the
-row ``im3_slope`` at ff_hot and is not tabulated.
+follow are those of the CI run of commit 9804a7e, in which every row was met but ``im3_slope``, which
+read 2.58 at ss_cold and 3.38 at ff_hot against 2.7 to 3.3 and stands on the pending list.
 
 .. include:: datasheet_results.rst
 
@@ -159,8 +158,9 @@ LO rate. Both clock inputs are plain CMOS gates with no termination. The second 
 capacitance that each one presents to its driver while the circuit switches, taken from the charge
 that the bench's source sends into the pin on every rising edge (Miller charge included) over the
 swing. A buffer that drives ``lo_in`` spends C x vdd^2 x f from its own supply on it, which the power
-figures of the mixer leave out. The sequencer's cells are simulated from the kit's layouts,
-extracted.
+figures of the mixer leave out. In ``tones`` the sequencer's cells are simulated from the kit's SPICE
+netlists, which carry no wiring inside the cells, so the ``clk8`` figure reads below the 21 fF that
+the kit's tt Liberty gives for the eleven clock pins on ``clk8``.
 
 ``rf_in`` sees two 2 pF coupling capacitors, to the nfet and the pfet gates of the transconductor, so
 it needs no DC level from outside and looks like a parallel R and C. The third table gives them with
@@ -180,8 +180,9 @@ The tt rejection is the worst of the mismatch samples, and the other corners are
 
 The last table gives the view of each analog block in the mixer's benches, read from the layout keys
 of the configuration, and the rows that a drawn block's own configuration ran on its extracted
-layout. The sequencer is simulated as the transistors of its standard cells extracted from the kit's
-layouts, and only the flow rows see its routed layout and its wiring between the cells. The routes between the blocks are wire loads measured on
+layout. The sequencer is simulated as the transistors of its standard cells, extracted from the kit's
+layouts in ``capture`` and ``sequencer_cells`` and from the kit's SPICE netlists in ``tones``, and
+only the flow rows see its routed layout and its wiring between the cells. The routes between the blocks are wire loads measured on
 the floorplan below.
 
 .. include:: datasheet_integration.rst

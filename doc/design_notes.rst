@@ -699,6 +699,12 @@ S_lo), while the kit's models take perimeters with the gate edge (permod = 1), a
 for the ``tap`` side of S_lo. The models then clamp the sidewall that is not under the gate to zero,
 which leaves out about 0.1 fF of each such drain. LVS does not compare perimeters.
 
+``capture`` and ``sequencer_cells`` take the sequencer's cells extracted from the kit's layouts, but the
+whole-circuit transient of ``tones`` still takes the kit's SPICE netlists. A command bench receives
+only the cells that it lists, and the fixture includes the kit's whole library itself. Those netlists
+put the integrate lines about 0.3 ns early at ss_cold (note 44), which the capture stage absorbs, so
+the gain, power and LO edges of ``tones`` should not move with the view, but that has not been run.
+
 Run time
 --------
 

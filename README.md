@@ -59,42 +59,38 @@ stay wire loads until a top level is drawn.
 
 The datasheet (doc/datasheet.rst) gives every row at every corner, with its view, the figures that an
 integrator needs (clock lead window, input loads, DC level of `out`, views), and the plots of the
-filter response, the blocker sweep and the gain over the corners. Its figures come from one CI run on
-2026-12-23 of commit e3ff6c7 (`.ci/run` on a clean clone with an empty HOME, which calls `signoff run`
-on signoff/bank.toml and signoff/mixer.toml). Both configurations ended in SIGNOFF PASS, and the
-pending list was empty. The later commits change only the docs and one comment of the read-out. The
-run took 30.0 minutes on 8 cores and 157.5 CPU-minutes in all, over the budget of about 150: `linearity`
-took 44 of them, `tones` 43, `alias` 40 and `capture` 9. The design notes (Run time) say where a
-cheaper linearity record would come from.
-
-In that run the bank was simulated from its drawn layout, extracted (capacitance only), and the
-transconductor, the LO driver, the vcm reference and the sequencer's standard cells from their
-schematics, so the table below is of the schematic blocks. The present configuration simulates every
-analog block from its drawn layout. Its one CI run so far, of commit 9a028bd, ended in SIGNOFF PASS on
-the four block configurations and SIGNOFF FAIL on the mixer: 41 of 42 rows were met, and `im3_slope`
-read 3.60 at ff_hot against 2.7 to 3.3 (now on the pending list). It took 44.6 minutes on 8 cores and
-268 CPU-minutes, over the budget of 30 minutes and 150. Corners are tt (1.8 V, 27 C),
-ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low).
+filter response, the blocker sweep and the gain over the corners. Its tables and the table below come
+from one CI run on 2026-12-24 of commit 9804a7e (`.ci/run` on a clean clone with an empty HOME, which
+calls `signoff run` on every configuration in signoff/). The bank, transconductor, LO driver and vcm
+reference configurations ended in SIGNOFF PASS. The mixer's ended in SIGNOFF OPEN: 44 of 45 rows were
+met, and `im3_slope`, which stands on the pending list, read 2.58 at ss_cold and 3.38 at ff_hot
+against 2.7 to 3.3. The later commits change only the docs. Every analog block was simulated from its
+drawn layout, extracted (capacitance only), and the sequencer's standard cells from the kit's layouts
+in `capture` and `sequencer_cells` and from the kit's SPICE netlists in `tones`. The run took 55.5
+minutes on 8 cores and 314 CPU-minutes, over the budget of 30 minutes and 150: `alias` took 87 of
+them, `tones` 85, `linearity` 81 and `capture` 17. Corners are tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Conversion gain, -45 dBm, 770 MHz | at least 6 dB | 11.20 | 9.24 | 12.36 |
-| Conversion gain, -45 dBm, 470 MHz | at least 6 dB | 15.45 | | |
-| Worst gain drop (-22 dBm, or -30 dBm blocker), 770 and 470 MHz | within 1 dB | 0.059 | 0.064 | 0.043 |
-| Alias rejection, 5 mismatch samples, 770 / 470 MHz | at least 25 dB | 31.01 / 30.57 | | |
-| Alias rejection, nominal, 770 MHz | at least 25 dB | | 31.69 | 30.79 |
-| Supply power, 770 MHz | at most 15 mW | 2.79 | 1.81 | 4.06 |
-| Offset of `out` from `vcm`, 770 MHz | within 50 mV | -3.1 | -3.4 | -8.1 |
-| S11 of `rf_in` with the 50 ohm termination, 470 to 770 MHz | at most -10 dB | -31.6 | -32.3 | -31.3 |
-| Integrate-line capture, worst setup / hold margin, leads 0.15 and 0.25 ns, 470 to 770 MHz | at least 0.15 ns | 0.70 / 0.39 | 0.59 / 0.42 | 0.73 / 0.37 |
-| S_int edge after S_lo opens / before it closes | at least 50 ps / 0.15 ns | 236 / 0.35 | 356 / 0.21 | 176 / 0.41 |
-| Reset residual of vcm, four Cr from vcm +/- 0.25 V | at most 3 mV | 0.40 | 0.23 | 0.34 |
+| Conversion gain, -45 dBm, 770 MHz | at least 6 dB | 10.95 | 8.95 | 12.16 |
+| Conversion gain, -45 dBm, 470 MHz | at least 6 dB | 15.21 | | |
+| Worst gain drop (-22 dBm, or -30 dBm blocker), 770 and 470 MHz | within 1 dB | 0.019 | 0.030 | 0.030 |
+| Alias rejection, 5 mismatch samples, 770 / 470 MHz | at least 25 dB | 31.47 / 30.63 | | |
+| Alias rejection, nominal, 770 MHz | at least 25 dB | | 32.18 | 31.02 |
+| Supply power, 770 MHz | at most 15 mW | 3.58 | 2.43 | 5.08 |
+| Offset of `out` from `vcm`, 770 MHz | within 50 mV | -5.6 | -2.2 | -0.3 |
+| S11 of `rf_in` with the 50 ohm termination, 470 to 770 MHz | at most -10 dB | -29.6 | -30.1 | -29.4 |
+| Integrate-line capture, worst setup / hold margin, leads 0.15 and 0.25 ns, 470 to 770 MHz | at least 0.15 ns | 0.70 / 0.31 | 0.25 / 0.60 | 0.77 / 0.28 |
+| S_int edge after S_lo opens / before it closes | at least 50 ps / 0.15 ns | 290 / 0.32 | 441 / 0.18 | 217 / 0.39 |
+| Worst phase margin of the feedback loops / of the current reference's loop | at least 45 deg | 60.5 / 72.6 | 58.1 / 75.1 | 62.7 / 71.9 |
+| Reset residual of vcm, four Cr from vcm +/- 0.25 V | at most 3 mV | 0.97 | 1.21 | 0.54 |
 | Spread of the eight Cr totals, extracted bank | at most 0.3% | 0.078 | 0.070 | 0.083 |
-| Model less transistors, gain | within 1 dB | -0.04 | +0.03 | -0.05 |
-| Sequencer flow, setup / hold slack (slow and fast Liberty), route violations | at least 0 ns, 0 | 0.107 / 0.072 ns, 0 | | |
-| Rise of the third-order product per dB of input, -26 to -20 dBm | 2.7 to 3.3 | 3.08 | 3.05 | 3.25 |
-| IIP3, stretch | at least -10 dBm | +3.12 | +0.15 | +1.05 |
-| Noise figure estimate, stretch | at most 16.5 dB | 13.91 | 13.60 | 14.30 |
+| Model less transistors, gain | within 1 dB | +0.04 | +0.10 | +0.01 |
+| Sequencer flow, setup / hold slack (slow and fast Liberty), route violations | at least 0 ns, 0 | 0.075 / 0.061 ns, 0 | | |
+| Rise of the third-order product per dB of input, -26 to -20 dBm | 2.7 to 3.3 | 3.14 | 2.58 | 3.38 |
+| IIP3, stretch | at least -10 dBm | +3.28 | +1.11 | +1.77 |
+| Noise figure estimate, stretch | at most 16.5 dB | 14.06 | 13.80 | 14.43 |
 
 The IIP3 comes from two tones placed so that no second-order product shares a bin with the
 third-order one, at two levels, and the noise figure estimate refers the sampled kT/C to the gain that
@@ -136,7 +132,7 @@ CPU-minutes.
 ```
 make model      # block runs at tt, the real-number model from them, and one transistor run of the analog core
 make tones      # main job: synthesises the sequencer, draws the bank, then runs tones at tt (770 and 470 MHz)
-make test       # the tests that .ci/run calls: read-out, noise estimate, model bench, loop break, netlist writer, flow figures
+make test       # the tests that .ci/run calls: read-out, noise estimate, model bench, loop break, capture window, netlist writer, flow figures
 make flow       # places and routes the sequencer into build/flow and prints its slack and route figures (about 1 minute)
 make records    # long records into records/: the filter response and the blocker sweeps (4 cores)
 make datasheet RUN="..."   # the datasheet's table and plots, from a finished sign-off run in build/signoff and records/
