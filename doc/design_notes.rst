@@ -401,6 +401,16 @@ Design failures
     at 0.177 ns, since the S_int edges move with ``lo`` (``signoff sim signoff/mixer.toml capture``
     on commit 9804a7e). The first drawn delay chain began at the edge of the front end's n well and
     failed DRC in Magic, and its vdd tap stopped 0.2 um short of the front end's.
+45. **Two-tone slope against the tones' phase.** The CI run of commit 9804a7e read ``im3_slope`` at
+    3.14, 2.58 and 3.38 at tt, ss_cold and ff_hot, against 2.7 to 3.3, where the run of commit 9a028bd
+    had met it at ss_cold and read 3.60 at ff_hot. ``signoff sim signoff/mixer.toml linearity`` at
+    ss_cold gave 2.82 before the reference's capacitor (note 43), 2.88 with it, and 2.62 with the
+    input delay of note 44 as well, with the fixture's old sequencer timing (2.58 with the new). The
+    circuit with the capacitor alone, with its LO and every line moved 0.33 ns later against the
+    tones (``--at tlo=1.53e-9``), gave 2.52, so the slope at ss_cold follows the tones' phase against
+    the LO by about 0.3 and not the delay chain. At ff_hot the capacitor alone gave 3.59 and both
+    changes 3.38. The product at -26 dBm is the weak point of the figure (note 35), and some term
+    that turns with the phase adds to it. The row stays pending (first attempt, analysis only).
 
 Bank layout
 -----------
