@@ -179,6 +179,8 @@ let prior_edge = test_edge - period/2
 alterparam main_swing=0
 alterparam copy_swing=$&vsup
 alterparam prior=$&prior_edge
+
+* The copy's data ramps are as slow as the slowest line of this run, 10 to 90% over 0.8 of the ramp
 let ramp = 1.25*$line_edge
 alterparam tdata=$&ramp
 set setup_rise_fail = -0.3e-9

@@ -541,7 +541,7 @@ pen.npc(0.4, DELAY_WIDTH + 0.4)
 t = FRONT.track
 previous = None
 for k, (n_width, p_width) in enumerate(DELAY):
-    gate_track, out_track = (1, 2) if k % 2 == 0 else (2, 1)
+    gate_track = 1 if k % 2 == 0 else 2
     (s_vss, s_out), (g_delay,) = pen.device(1.0 + k, n_width, p_width)
     pen.to_rail(s_vss, "n", n_width)
     pen.to_rail(s_vss, "p", p_width)
