@@ -182,8 +182,8 @@ The last table gives the view of each analog block in the mixer's benches, read 
 of the configuration, and the rows that a drawn block's own configuration ran on its extracted
 layout. The sequencer is simulated as the transistors of its standard cells, extracted from the kit's
 layouts in ``capture`` and ``sequencer_cells`` and from the kit's SPICE netlists in ``tones``, and
-only the flow rows see its routed layout and its wiring between the cells. The routes between the blocks are wire loads measured on
-the floorplan below.
+only the flow rows see its routed layout and its wiring between the cells. The routes between the
+blocks are wire loads measured on the floorplan below.
 
 .. include:: datasheet_integration.rst
 
@@ -200,8 +200,7 @@ tracks, with interdigitated input and cascode fingers between dummies, Rf as one
 segments and ``out`` at the bottom of its east edge (about 181 by 71 um). The LO driver stacks its
 eight identical capture slices, each integrate line straight through its own slice, beside a front
 end whose lo and lob halves are mirror images, behind a six-inverter delay at ``lo_in`` (about 34 by
-59 um). The vcm reference has its
-decoupling along one edge and its divider as twelve equal segments with dummies (about 192 by
+59 um). The vcm reference has its decoupling along one edge and its divider as twelve equal segments with dummies (about 192 by
 193 um). The sequencer is placed and routed by the stock OpenROAD flow in a 50 by 50 um block
 (``make flow``).
 

@@ -9,7 +9,7 @@
 * at ss_cold and 0.19 ns at ff_hot. The sequencer's laid-out cells bring the lines up to 0.86 ns
 * after clk8 at ss_cold, which left 0.02 ns of setup margin, while ff_hot had 0.45 ns of hold margin
 * to give. The delay tracks the corner as the sequencer does, so setup gains more than hold loses.
-* The 1/2 um first stage loads the 50 ohm lo_in line with about 4 fF.
+* The 1/2 um first stage loads the 50 ohm lo_in line with about 5 fF.
 XMDL1N dl1 lo_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMDL1P dl1 lo_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMDL2N dl2 dl1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

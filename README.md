@@ -44,8 +44,7 @@ both axes so that every Cr has one unit in each quadrant, with a spine of switch
 of met3 tracks, with Rf as one row of equal poly segments and Cin, Cinp and Cc as MIM (about 181 by
 71 um). The LO driver stacks its eight capture slices, each integrate line straight through its own
 slice, beside a front end whose lo and lob halves are mirror images, behind a six-inverter delay
-at `lo_in` (about 34 by 59 um). The vcm
-reference has its decoupling along one edge and its divider as twelve equal segments (about 192 by
+at `lo_in` (about 34 by 59 um). The vcm reference has its decoupling along one edge and its divider as twelve equal segments (about 192 by
 193 um). `scripts/floorplan.py` places them beside the bank and measures the routes between them, which
 stay wire loads until a top level is drawn.
 
@@ -64,7 +63,8 @@ from one CI run on 2026-12-24 of commit 9804a7e (`.ci/run` on a clean clone with
 calls `signoff run` on every configuration in signoff/). The bank, transconductor, LO driver and vcm
 reference configurations ended in SIGNOFF PASS. The mixer's ended in SIGNOFF OPEN: 44 of 45 rows were
 met, and `im3_slope`, which stands on the pending list, read 2.58 at ss_cold and 3.38 at ff_hot
-against 2.7 to 3.3. The later commits change only the docs. Every analog block was simulated from its
+against 2.7 to 3.3. The later commits change docs, comments and pending reasons, and drop one unused
+name from the LO driver's layout script (the same GDS). Every analog block was simulated from its
 drawn layout, extracted (capacitance only), and the sequencer's standard cells from the kit's layouts
 in `capture` and `sequencer_cells` and from the kit's SPICE netlists in `tones`. The run took 55.5
 minutes on 8 cores and 314 CPU-minutes, over the budget of 30 minutes and 150: `alias` took 87 of
