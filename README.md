@@ -44,8 +44,8 @@ both axes so that every Cr has one unit in each quadrant, with a spine of switch
 of met3 tracks, with Rf as one row of equal poly segments and Cin, Cinp and Cc as MIM (about 181 by
 71 um). The LO driver stacks its eight capture slices, each integrate line straight through its own
 slice, beside a front end whose lo and lob halves are mirror images, behind a six-inverter delay
-at `lo_in` (about 34 by 59 um). The vcm reference has its decoupling along one edge and its divider as twelve equal segments (about 192 by
-193 um). `scripts/floorplan.py` places them beside the bank and measures the routes between them, which
+at `lo_in` (about 34 by 59 um). The vcm reference has its decoupling along one edge and its divider
+as twelve equal segments (about 192 by 193 um). `scripts/floorplan.py` places them beside the bank and measures the routes between them, which
 stay wire loads until a top level is drawn.
 
 | Bank | Transconductor | LO driver | vcm reference |
