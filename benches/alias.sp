@@ -11,7 +11,7 @@ set wr_vecnames
 
 * Wanted tone
 save v(out) v(emf) v(ia0) v(ib0)
-tran 20p $&tstop 0 20p
+tran 20p $&tstop 0 $&tmax
 let ia0 = v(ia0)
 let ib0 = v(ib0)
 let flo_hz = 0 * time + flo
@@ -22,7 +22,7 @@ alterparam pa=-300
 alterparam pb=-30
 reset
 save v(out) v(emf) v(ia0) v(ib0)
-tran 20p $&tstop 0 20p
+tran 20p $&tstop 0 $&tmax
 let ia0 = v(ia0)
 let ib0 = v(ib0)
 let flo_hz = 0 * time + flo

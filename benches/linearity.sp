@@ -34,7 +34,7 @@ reset
 * Only the large runs read a product 50 dB under the tones, so this one runs at the default reltol.
 option reltol=1e-3
 save v(out) v(emf) v(tone_cd) v(ia0) v(ib0)
-tran 20p $&tstop 0 20p
+tran 20p $&tstop 0 $&tmax
 let emf = v(emf) + v(tone_cd)
 let ia0 = v(ia0)
 let ib0 = v(ib0)
@@ -53,7 +53,7 @@ alterparam pd=-300
 reset
 option reltol=1e-4
 save v(out) v(emf) v(tone_cd) v(ia0) v(ib0)
-tran 20p $&tstop 0 20p
+tran 20p $&tstop 0 $&tmax
 let emf = v(emf) + v(tone_cd)
 let ia0 = v(ia0)
 let ib0 = v(ib0)
@@ -65,7 +65,7 @@ alterparam pa=-26
 alterparam pb=-26
 reset
 save v(out) v(emf) v(tone_cd) v(ia0) v(ib0)
-tran 20p $&tstop 0 20p
+tran 20p $&tstop 0 $&tmax
 let emf = v(emf) + v(tone_cd)
 let ia0 = v(ia0)
 let ib0 = v(ib0)

@@ -1,7 +1,12 @@
 * Supply, RF source, LO and IF load shared by the whole-circuit and core fixtures
 * The deck sets flo, the two tones (pa, fa, pb, fb, in dBm and Hz) and includes a fixture.
 * A deck that needs a longer record or a longer settling ahead of it raises record_reads (one read
-* every 32 LO cycles) or settling_cycles.
+* every 32 LO cycles) or settling_cycles. Each transient takes the step limit tmax, 20 ps at 770 MHz
+* and scaled with the LO period, so that a 470 MHz run resolves its LO and RF cycles as finely as a
+* 770 MHz run.
+
+* KLU gives the same waveforms as Sparse 1.3 on the extracted core, in about a sixth less time
+.option klu
 
 .param period={1/flo} tedge=50p
 .param tlo=1.2n trel={24*period+0.35n}
@@ -9,6 +14,7 @@
 .param tstop={trel+(settling_cycles+32*record_reads)*period}
 .csparam tstop={tstop}
 .csparam trec={tstop-32*record_reads*period}
+.csparam tmax={20p*770e6/flo}
 .csparam vsup={vdd}
 .csparam flo={flo}
 

@@ -11,7 +11,7 @@ set wr_singlescale
 set wr_vecnames
 
 save v(out) v(emf) v(xdut.ia0) v(xdut.ib0) v(xdut.xcore.lo) v(xdut.xcore.lob) v(xdut.xcore.sa0) v(xdut.xcore.sa1) v(xdut.xcore.sa2) v(xdut.xcore.sa3) v(xdut.xcore.sb0) v(xdut.xcore.sb1) v(xdut.xcore.sb2) v(xdut.xcore.sb3) i(vsup) v(xdut.xcore.vcm) v(lo_src) i(vlo) v(clk_src) i(vclk)
-tran 20p $&tstop 0 20p
+tran 20p $&tstop 0 $&tmax
 meas tran isup avg i(vsup) from=$&trec to=$&tstop
 let power_mw = -isup*vsup*1e3
 echo "power_mw = $&power_mw"

@@ -12,7 +12,7 @@ set wr_vecnames
 
 * Wanted tone, small signal
 save v(out) v(emf) v(ia0) v(ib0)
-tran 20p $&tstop 0 20p
+tran 20p $&tstop 0 $&tmax
 let ia0 = v(ia0)
 let ib0 = v(ib0)
 let flo_hz = 0 * time + flo
@@ -22,7 +22,7 @@ wrdata tones_core_small.txt out emf ia0 ib0 flo_hz
 alterparam pa=-22
 reset
 save v(out) v(emf) v(ia0) v(ib0)
-tran 20p $&tstop 0 20p
+tran 20p $&tstop 0 $&tmax
 let ia0 = v(ia0)
 let ib0 = v(ib0)
 let flo_hz = 0 * time + flo
@@ -33,7 +33,7 @@ alterparam pa=-45
 alterparam pb=-30
 reset
 save v(out) v(emf) v(ia0) v(ib0)
-tran 20p $&tstop 0 20p
+tran 20p $&tstop 0 $&tmax
 let ia0 = v(ia0)
 let ib0 = v(ib0)
 let flo_hz = 0 * time + flo

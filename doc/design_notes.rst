@@ -411,6 +411,13 @@ Design failures
     the LO by about 0.3 and not the delay chain. At ff_hot the capacitor alone gave 3.59 and both
     changes 3.38. The product at -26 dBm is the weak point of the figure (note 35), and some term
     that turns with the phase adds to it. The row stays pending (first attempt, analysis only).
+46. **Sign-off runs past their time-out.** The CI run of commit 2cc99b5 failed after 3,716 s on 8
+    cores and 363 CPU-minutes: two ``linearity`` runs and the ``tones`` run at 470 MHz had not ended
+    after the bench's 30 minutes, so ``function_470``, both 470 MHz drops, ``flo_470`` and
+    ``im3_slope`` had no value. The CI run of commit 9804a7e had taken 314 CPU-minutes and passed,
+    with its longest runs a few minutes short of the limit. The transient decks now use KLU and a
+    step limit that scales with the LO period, and the two benches allow 60 minutes a run (Run
+    time).
 
 Bank layout
 -----------
@@ -722,9 +729,9 @@ One whole-circuit transient of 560 LO cycles with a 20 ps step limit takes about
 core at 770 MHz and 6.5 minutes at 470 MHz, against the plan's estimate of 3 and 5 minutes. The
 sequencer's 432 standard-cell transistors take most of it: the same deck with the sequencer replaced by
 fixed sources ran 156 ns in 12.5 s instead of 55 s. The run averages 3.8 Newton iterations a time
-point and spends 70% of its time loading devices. KLU instead of Sparse 1.3 saved 9% with the
-sequencer and nothing without it, while device bypass, a looser reltol (2e-3), abstol (1e-10) or vntol
-(1e-5) saved nothing or made the run slower. So the budget is met by the number of whole-circuit
+point and spends 70% of its time loading devices. On that schematic circuit KLU instead of Sparse
+1.3 saved 9% with the sequencer and nothing without it, while device bypass, a looser reltol (2e-3),
+abstol (1e-10) or vntol (1e-5) saved nothing or made the run slower. So the budget is met by the number of whole-circuit
 transients: ``tones`` keeps the whole circuit (12 transients in a sign-off run), and ``alias`` and
 ``linearity`` run on the core (26 transients at about a quarter of the cost).
 
@@ -745,6 +752,25 @@ each make at every corner, because signoff gives every bench runs of its own. A 
 (tones 3 and 5 x LO/320) was weighed as a saving of about 19% of the bench and dropped without a run:
 its second tone would sit on the record's Nyquist bin, where a real record reads only the cosine part
 of a tone, and the upper product 2 fb - fa would fold onto the first tone.
+
+With every analog block extracted, the core has 397 transistors in place of 229, since Magic gives
+each finger a device of its own, and about 1,200 wire capacitances, and a core transient costs about
+twice as much. On it KLU gives the same figures as Sparse 1.3 to the last printed digit (``model`` at
+tt, 0.040835 dB both ways, and sample 1 of ``alias`` at tt) in 17 to 19% less time, so the fixtures
+select it. Device bypass took another 36% off a 150 ns run, but moved the rejection of the same sample
+from 31.55 to 32.22 dB: at reltol = 1e-3 it skips changes of up to a millivolt on the signal path, so it
+stays off. Of the 45,800 time points of that 770 MHz transient, 33,100 sit at the 20 ps step limit.
+Limits of 25, 30, 40 and 60 ps read its rejection as 31.59, 31.56, 30.27 and 27.77 dB, and its gain
+within 0.16 dB of 10.83 dB, so the limit stays at 20 ps at 770 MHz. It now scales with the LO period,
+to 32.8 ps at 470 MHz, which resolves a 470 MHz cycle as finely: sample 1 at 470 MHz read 15.121 dB of
+gain and 30.741 dB of rejection, against 15.106 and 30.732 dB with 20 ps, in 22% less time (hand runs
+of the decks that ``signoff sim signoff/mixer.toml alias`` wrote on commit 2cc99b5).
+
+The CI run of commit 2cc99b5 failed on time (note 46). With KLU, one ``linearity`` run took 27.6
+minutes at tt and one ``tones`` run 18 minutes at 770 MHz and 20 at 470 MHz, each on one core beside
+three other runs (``signoff sim``, same commit with these changes). Both benches now allow a run 60
+minutes. The whole sign-off still needs about twice the budget of 150 CPU-minutes; see the README for
+the last CI run's figures.
 
 The core benches agree with the whole circuit. At tt with the five mismatch samples, ``alias`` on the
 whole circuit gave 30.37 to 30.65 dB at 770 MHz and 29.95 to 30.13 dB at 470 MHz, and on the core 30.09

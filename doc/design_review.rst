@@ -42,7 +42,8 @@ case.
        20 ps step limit and 43 minutes with 5 ps, past the 30-minute run limit, and CI with its faults
        takes 34 to 75 minutes on 8 cores.
      - A record of one IF period (8 output samples), about 560 LO cycles a transient, a 20 ps step
-       limit justified once against 5 ps, and faults aimed at short benches.
+       limit at 770 MHz (scaled with the LO period) justified once against 5 ps, and faults aimed at
+       short benches.
      - The 20 ps against 5 ps comparison of ``tones`` at tt in the design notes, and the wall time
        that ``.ci/run`` prints.
    * - 4

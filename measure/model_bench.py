@@ -190,7 +190,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(emf) v(ia0) v(ib0)
-tran 20p $&tstop 0 20p
+tran 20p $&tstop 0 $&tmax
 let ia0 = v(ia0)
 let ib0 = v(ib0)
 let flo_hz = 0 * time + flo
