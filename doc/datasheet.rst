@@ -109,8 +109,8 @@ bank, the transconductor, the LO driver and the vcm reference) is simulated from
 extracted (capacitance only), wherever it takes part, with the routes between the blocks as wire
 loads measured on the floorplan. The sequencer is simulated as the transistors of its standard cells.
 The model row compares the real-number model with the transistors at each corner. The tables that
-follow are those of the CI run of commit 9804a7e, in which every row was met but ``im3_slope``, which
-read 2.58 at ss_cold and 3.38 at ff_hot against 2.7 to 3.3 and stands on the pending list.
+follow are those of the CI run of commit 1d7bbb4, in which every row was met but ``im3_slope``, which
+read 2.61 at ss_cold against 2.7 to 3.3 and stands on the pending list.
 
 .. include:: datasheet_results.rst
 

@@ -417,7 +417,9 @@ Design failures
     ``im3_slope`` had no value. The CI run of commit 9804a7e had taken 314 CPU-minutes and passed,
     with its longest runs a few minutes short of the limit. The transient decks now use KLU and a
     step limit that scales with the LO period, and the two benches allow 60 minutes a run (Run
-    time).
+    time). KLU alone moved ``im3_slope`` from 3.14 to 3.17 at tt and from 3.38 to 3.28 at ff_hot (CI
+    runs of commits 9804a7e and 1d7bbb4), as its rounding changes the time steps of the reltol =
+    1e-4 runs, so that figure carries about 0.1 of numerical spread.
 
 Bank layout
 -----------
@@ -764,13 +766,22 @@ Limits of 25, 30, 40 and 60 ps read its rejection as 31.59, 31.56, 30.27 and 27.
 within 0.16 dB of 10.83 dB, so the limit stays at 20 ps at 770 MHz. It now scales with the LO period,
 to 32.8 ps at 470 MHz, which resolves a 470 MHz cycle as finely: sample 1 at 470 MHz read 15.121 dB of
 gain and 30.741 dB of rejection, against 15.106 and 30.732 dB with 20 ps, in 22% less time (hand runs
-of the decks that ``signoff sim signoff/mixer.toml alias`` wrote on commit 2cc99b5).
+of the decks that ``signoff sim signoff/mixer.toml alias`` wrote on commit 2cc99b5). Over all five
+samples the CI run of commit 1d7bbb4 read 30.40 to 30.65 dB at 470 MHz, against 30.63 to 30.73 dB in
+that of commit 9804a7e with 20 ps, and the 470 MHz gain 15.15 dB against 15.21 dB, so the longer step
+moves a figure by up to 0.25 dB, against a margin of 5.4 dB.
 
 The CI run of commit 2cc99b5 failed on time (note 46). With KLU, one ``linearity`` run took 27.6
 minutes at tt and one ``tones`` run 18 minutes at 770 MHz and 20 at 470 MHz, each on one core beside
 three other runs (``signoff sim``, same commit with these changes). Both benches now allow a run 60
-minutes. The whole sign-off still needs about twice the budget of 150 CPU-minutes; see the README for
-the last CI run's figures.
+minutes. signoff starts the runs in the order of the rows that need them, the locked file's first, so
+the two-tone runs (row ``iip3``) start about 20 minutes into a sign-off run and end it. The CI run of
+commit 1d7bbb4 took 51.9 minutes on 8 cores and 288 CPU-minutes (``linearity`` 80, ``alias`` 74,
+``tones`` 67, ``capture`` 19), still about twice the budget of 150, and on 2 cores it would need about
+2.5 hours. Beyond the solver and the step, a cut would have to come from fewer or shorter transients:
+the records need their 304 cycles of settling (read 32 cycles earlier, the records of ``signoff sim
+signoff/mixer.toml tones`` at tt gave gains 0.02 to 0.03 dB and large-tone drops 0.014 to 0.037 dB
+away), and signoff gives each bench runs of its own.
 
 The core benches agree with the whole circuit. At tt with the five mismatch samples, ``alias`` on the
 whole circuit gave 30.37 to 30.65 dB at 770 MHz and 29.95 to 30.13 dB at 470 MHz, and on the core 30.09

@@ -59,24 +59,23 @@ stay wire loads until a top level is drawn.
 The datasheet (doc/datasheet.rst) gives every row at every corner, with its view, the figures that an
 integrator needs (clock lead window, input loads, DC level of `out`, views), and the plots of the
 filter response, the blocker sweep and the gain over the corners. Its tables and the table below come
-from one CI run on 2026-12-24 of commit 9804a7e (`.ci/run` on a clean clone with an empty HOME, which
+from one CI run on 2026-12-24 of commit 1d7bbb4 (`.ci/run` on a clean clone with an empty HOME, which
 calls `signoff run` on every configuration in signoff/). The bank, transconductor, LO driver and vcm
 reference configurations ended in SIGNOFF PASS. The mixer's ended in SIGNOFF OPEN: 44 of 45 rows were
-met, and `im3_slope`, which stands on the pending list, read 2.58 at ss_cold and 3.38 at ff_hot
-against 2.7 to 3.3. The later commits change docs, comments and pending reasons, and drop one unused
-name from the LO driver's layout script (the same GDS). Every analog block was simulated from its
-drawn layout, extracted (capacitance only), and the sequencer's standard cells from the kit's layouts
-in `capture` and `sequencer_cells` and from the kit's SPICE netlists in `tones`. The run took 55.5
-minutes on 8 cores and 314 CPU-minutes, over the budget of 30 minutes and 150: `alias` took 87 of
-them, `tones` 85, `linearity` 81 and `capture` 17. Corners are tt (1.8 V, 27 C), ss_cold (ss,
-1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low).
+met, and `im3_slope`, which stands on the pending list, read 2.61 at ss_cold against 2.7 to 3.3. The
+later commits change docs and comments only. Every analog block was simulated from its drawn layout,
+extracted (capacitance only), and the sequencer's standard cells from the kit's layouts in `capture`
+and `sequencer_cells` and from the kit's SPICE netlists in `tones`. The run took 51.9 minutes on 8
+cores and 288 CPU-minutes, over the budget of 30 minutes and 150: `linearity` took 80 of them,
+`alias` 74, `tones` 67 and `capture` 19 (design notes, Run time). Corners are tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Conversion gain, -45 dBm, 770 MHz | at least 6 dB | 10.95 | 8.95 | 12.16 |
-| Conversion gain, -45 dBm, 470 MHz | at least 6 dB | 15.21 | | |
-| Worst gain drop (-22 dBm, or -30 dBm blocker), 770 and 470 MHz | within 1 dB | 0.019 | 0.030 | 0.030 |
-| Alias rejection, 5 mismatch samples, 770 / 470 MHz | at least 25 dB | 31.47 / 30.63 | | |
+| Conversion gain, -45 dBm, 470 MHz | at least 6 dB | 15.15 | | |
+| Worst gain drop (-22 dBm, or -30 dBm blocker), 770 and 470 MHz | within 1 dB | 0.028 | 0.030 | 0.030 |
+| Alias rejection, 5 mismatch samples, 770 / 470 MHz | at least 25 dB | 31.47 / 30.40 | | |
 | Alias rejection, nominal, 770 MHz | at least 25 dB | | 32.18 | 31.02 |
 | Supply power, 770 MHz | at most 15 mW | 3.58 | 2.43 | 5.08 |
 | Offset of `out` from `vcm`, 770 MHz | within 50 mV | -5.6 | -2.2 | -0.3 |
@@ -88,8 +87,8 @@ them, `tones` 85, `linearity` 81 and `capture` 17. Corners are tt (1.8 V, 27 C),
 | Spread of the eight Cr totals, extracted bank | at most 0.3% | 0.078 | 0.070 | 0.083 |
 | Model less transistors, gain | within 1 dB | +0.04 | +0.10 | +0.01 |
 | Sequencer flow, setup / hold slack (slow and fast Liberty), route violations | at least 0 ns, 0 | 0.075 / 0.061 ns, 0 | | |
-| Rise of the third-order product per dB of input, -26 to -20 dBm | 2.7 to 3.3 | 3.14 | 2.58 | 3.38 |
-| IIP3, stretch | at least -10 dBm | +3.28 | +1.11 | +1.77 |
+| Rise of the third-order product per dB of input, -26 to -20 dBm | 2.7 to 3.3 | 3.17 | 2.61 | 3.28 |
+| IIP3, stretch | at least -10 dBm | +3.30 | +1.12 | +1.76 |
 | Noise figure estimate, stretch | at most 16.5 dB | 14.06 | 13.80 | 14.43 |
 
 The IIP3 comes from two tones placed so that no second-order product shares a bin with the
@@ -125,8 +124,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pend
 (signoff/pending), which CI prints.
 
 On a fresh machine, each of these commands does all its own set-up. `make model` is the quickest way
-to see the whole chain work (about 2 minutes). `make tones`, the main job, runs the whole circuit with
-the sequencer's standard cells at 770 and 470 MHz side by side, and takes about 15 minutes and 25
+to see the whole chain work (about 4 minutes). `make tones`, the main job, runs the whole circuit with
+the sequencer's standard cells at 770 and 470 MHz side by side, and takes about 20 minutes and 40
 CPU-minutes.
 
 ```
