@@ -200,8 +200,8 @@ tracks, with interdigitated input and cascode fingers between dummies, Rf as one
 segments and ``out`` at the bottom of its east edge (about 181 by 71 um). The LO driver stacks its
 eight identical capture slices, each integrate line straight through its own slice, beside a front
 end whose lo and lob halves are mirror images, behind a six-inverter delay at ``lo_in`` (about 34 by
-59 um). The vcm reference has its decoupling along one edge and its divider as twelve equal segments with dummies (about 192 by
-193 um). The sequencer is placed and routed by the stock OpenROAD flow in a 50 by 50 um block
+59 um). The vcm reference has its decoupling along one edge and its divider as twelve equal
+segments with dummies (about 192 by 193 um). The sequencer is placed and routed by the stock OpenROAD flow in a 50 by 50 um block
 (``make flow``).
 
 .. figure:: mixer_bank_layout.png

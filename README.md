@@ -45,8 +45,8 @@ of met3 tracks, with Rf as one row of equal poly segments and Cin, Cinp and Cc a
 71 um). The LO driver stacks its eight capture slices, each integrate line straight through its own
 slice, beside a front end whose lo and lob halves are mirror images, behind a six-inverter delay
 at `lo_in` (about 34 by 59 um). The vcm reference has its decoupling along one edge and its divider
-as twelve equal segments (about 192 by 193 um). `scripts/floorplan.py` places them beside the bank and measures the routes between them, which
-stay wire loads until a top level is drawn.
+as twelve equal segments (about 192 by 193 um). `scripts/floorplan.py` places them beside the bank
+and measures the routes between them, which stay wire loads until a top level is drawn.
 
 | Bank | Transconductor | LO driver | vcm reference |
 |---|---|---|---|
