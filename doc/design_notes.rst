@@ -733,8 +733,8 @@ sequencer's 432 standard-cell transistors take most of it: the same deck with th
 fixed sources ran 156 ns in 12.5 s instead of 55 s. The run averages 3.8 Newton iterations a time
 point and spends 70% of its time loading devices. On that schematic circuit KLU instead of Sparse
 1.3 saved 9% with the sequencer and nothing without it, while device bypass, a looser reltol (2e-3),
-abstol (1e-10) or vntol (1e-5) saved nothing or made the run slower. So the budget is met by the number of whole-circuit
-transients: ``tones`` keeps the whole circuit (12 transients in a sign-off run), and ``alias`` and
+abstol (1e-10) or vntol (1e-5) saved nothing or made the run slower. So the budget is met by the
+number of whole-circuit transients: ``tones`` keeps the whole circuit (12 transients in a sign-off run), and ``alias`` and
 ``linearity`` run on the core (26 transients at about a quarter of the cost).
 
 With the drawn bank extracted, the same transients take longer. Under the full load of a sign-off run
