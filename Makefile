@@ -52,9 +52,9 @@ flow: sequencer
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check 'numpy>=1.24' 'pytest>=7'
 
-# Tests of the project's own measurement and netlist code
+# Tests of the project's own measurement and netlist code, and of the drawn blocks' implant cover
 test: deps sequencer
-	$(PYTHON) -m pytest -q tests
+	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) -m pytest -q tests
 
 # Main job: the tone bench at the typical corner, on the drawn bank
 tones: deps sequencer layout

@@ -192,17 +192,18 @@ Layout
 
 Each analog block is drawn by its own klayout.db script in ``layout/``, is clean in the kit's
 KLayout DRC deck and in Magic, and matches its schematic in LVS (its own configuration in
-``signoff/``). The bank is a common-centroid array of 76 MIM units of 0.5 pF in a 10 by 8 core,
-mirrored about both axes so that every Cr has one unit in each quadrant, inside a ring of dummies,
-with the switches in a spine across the middle and S_lo and S_lob at its left end (about 302 by
-269 um). The transconductor has its nfet and pfet rows facing each other across a channel of met3
-tracks, with interdigitated input and cascode fingers between dummies, Rf as one row of equal poly
-segments and ``out`` at the bottom of its east edge (about 181 by 71 um). The LO driver stacks its
-eight identical capture slices, each integrate line straight through its own slice, beside a front
-end whose lo and lob halves are mirror images, behind a six-inverter delay at ``lo_in`` (about 34 by
-59 um). The vcm reference has its decoupling along one edge and its divider as twelve equal
-segments with dummies (about 192 by 193 um). The sequencer is placed and routed by the stock OpenROAD flow in a 50 by 50 um block
-(``make flow``).
+``signoff/``); the project's tests hold every diffusion and tap under an n or p implant, which
+neither deck reports. The bank is a common-centroid array of 76 MIM units of 0.5 pF in a 10 by 8
+core, mirrored about both axes so that every Cr has one unit in each quadrant, inside a ring of
+dummies, with the switches in a spine across the middle and S_lo and S_lob at its left end (about
+302 by 269 um). The transconductor has its nfet and pfet rows facing each other across a channel of
+met3 tracks, with interdigitated input and cascode fingers between dummies, Rf as one row of equal
+poly segments and ``out`` at the bottom of its east edge (about 181 by 71 um). The LO driver stacks
+its eight identical capture slices, each integrate line straight through its own slice, beside a
+front end whose lo and lob halves are mirror images, behind a six-inverter delay at ``lo_in`` (about
+34 by 59 um). The vcm reference has its decoupling along one edge and its divider as twelve equal
+segments with dummies (about 192 by 193 um). The sequencer is placed and routed by the stock
+OpenROAD flow in a 50 by 50 um block (``make flow``).
 
 .. figure:: mixer_bank_layout.png
    :width: 45%

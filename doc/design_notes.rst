@@ -420,6 +420,11 @@ Design failures
     time). KLU alone moved ``im3_slope`` from 3.14 to 3.17 at tt and from 3.38 to 3.28 at ff_hot (CI
     runs of commits 9804a7e and 1d7bbb4), as its rounding changes the time steps of the reltol =
     1e-4 runs, so that figure carries about 0.1 of numerical spread.
+47. **Well-tie tap outside its implant.** The transconductor's two well-tie columns beside XMPREFC
+    had the last 0.13 um of their tap under no implant, as the nsdm was set back from the tap's far
+    end instead of past it (the kit's rule that diffusion and tap lie under nsdm or psdm, which the
+    KLayout and Magic decks of the sign-off do not report). The implant now runs 0.13 um past the
+    end, and ``tests/test_layout_implants.py`` checks every block, with the short implant planted.
 
 Bank layout
 -----------

@@ -262,7 +262,7 @@ def well_tie(x, y_base, sign, height):
     far = y_base + sign * height
     near = y_base - sign * 2.245
     box("tap", x - 0.205, far, x + 0.205, near)
-    box("nsdm" if sign < 0 else "psdm", x - 0.33, far - sign * 0.13, x + 0.33, near)
+    box("nsdm" if sign < 0 else "psdm", x - 0.33, far + sign * 0.13, x + 0.33, near)
     box("li", x - 0.165, far, x + 0.165, near)
     y = far - sign * 0.3
     while abs(near - y) > 2.6:

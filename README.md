@@ -105,7 +105,9 @@ The mixer's four planted faults are caught as well: the transconductor without i
 (schematic and layout) by `startup`, a Ch unit left out of the bank (schematic and layout alike, so LVS
 matches) by the filter ratio a of `model_blocks`, dump and reset registered on the rising edge of
 `clk8` by `sequencer`, and the capture stages clocked from swapped LO phases (schematic and layout) by
-`capture`.
+`capture`. `make test` draws each block again and holds every diffusion and tap under an n or p
+implant (nsdm or psdm), a rule of the kit that neither DRC deck here reports; its planted fault, the
+transconductor's well-tie implant stopping 0.13 um short of the tap's end, is caught.
 
 `alias`, `linearity` and the large-signal runs of `tones` use the analog core with the sequencer's
 outputs from sources, which follow the clock-to-output and edges of the sequencer's cells at the
@@ -131,7 +133,7 @@ CPU-minutes.
 ```
 make model      # block runs at tt, the real-number model from them, and one transistor run of the analog core
 make tones      # main job: synthesises the sequencer, draws the bank, then runs tones at tt (770 and 470 MHz)
-make test       # the tests that .ci/run calls: read-out, noise estimate, model bench, loop break, capture window, netlist writer, flow figures
+make test       # the tests that .ci/run calls: read-out, noise estimate, model bench, loop break, capture window, netlist writer, flow figures, implant cover
 make flow       # places and routes the sequencer into build/flow and prints its slack and route figures (about 1 minute)
 make records    # long records into records/: the filter response and the blocker sweeps (4 cores)
 make datasheet RUN="..."   # the datasheet's table and plots, from a finished sign-off run in build/signoff and records/
