@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Every diffusion and tap of a drawn block lies under an n or p implant (nsdm or psdm).
 
-The kit requires it of all diffusion and tap outside the SRAM areas; the KLayout and Magic decks that
-the sign-off runs here do not report a piece left out. Prints each uncovered piece with its centre in
+The kit's rules require it; the KLayout and Magic decks that the sign-off runs here do not report a
+piece left out. Prints each uncovered piece with its centre in
 um and exits 1 if there is one, 2 if the GDS cannot be read or holds no diffusion or tap at all.
 """
 import sys
