@@ -2,8 +2,8 @@
 """Every diffusion and tap of a drawn block lies under an n or p implant (nsdm or psdm).
 
 The kit's rules require it; the KLayout and Magic decks that the sign-off runs here do not report a
-piece left out. Prints each uncovered piece with its centre in
-um and exits 1 if there is one, 2 if the GDS cannot be read or holds no diffusion or tap at all.
+piece left out. Prints each uncovered piece with its centre in um and exits 1 if there is one, 2 if
+the GDS cannot be read or holds no diffusion or tap at all.
 """
 import sys
 
@@ -38,7 +38,8 @@ def main(paths):
         for x, y in places:
             print(f"{path}: diffusion or tap under no implant at ({x:.3f}, {y:.3f})")
         print(f"{path}: {len(places)} uncovered")
-        status = status or (1 if places else 0)
+        if places:
+            status = 1
     return status
 
 
